@@ -7,13 +7,15 @@ TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
+include layout/layout.mk
+include runs/runs.mk
 
 .PHONY: all sim test unit signoff pending clean
 
-all: rtl
+all: rtl layout
 
 # whole circuit at the typical corner, from the supply ramp
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/euramp.toml top --corner tt --samples 0
 
 # project tests, then sign-off of every configuration
@@ -22,7 +24,7 @@ test: rtl rtl-synth unit signoff
 unit:
 	$(TCLSH) tests/run.tcl
 
-signoff: rtl pending
+signoff: rtl layout pending
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -7,7 +7,7 @@
 .include trim_drivers.inc
 
 * supply and reference
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 0
 iref vdd iref 100n
 
 * microphone: 2.2 kOhm source returning to VCM, noiseless
@@ -39,6 +39,9 @@ let reference = 0
 let low = 0
 let best = 0
 let error = 0
+let offset = 0
+let reject_low = 0
+let reject_high = 0
 
 op
 let const.vsup = v(vdd)
@@ -55,6 +58,11 @@ while k < 16
     end
     let const.i = i + 1
   end
+  * output offset against VCM
+  op
+  let const.offset = 1000*(v(out) - v(vcm))
+  echo "out_offset_mv = $&offset"
+
   let const.target = 250*(k+1)
   let const.reference = target/10
   set reference = "$&reference"
@@ -125,13 +133,46 @@ while k < 16
   setplot previous
   wrdata noise_$&k inoise_spectrum
   setplot const
+
+  * supply rejection at the lowest and top codes, OUT against VCM
+  if k = 0 or k = 15
+    alter vsig acmag=0
+    alter vdd acmag=1
+    ac lin 1 217 217
+    let const.reject_low = -db(v(out) - v(vcm))
+    ac lin 1 1000 1000
+    let const.reject_high = -db(v(out) - v(vcm))
+    if k = 0
+      echo "psr_lowest_217hz_db = $&reject_low"
+      echo "psr_lowest_1khz_db = $&reject_high"
+    else
+      echo "psr_top_217hz_db = $&reject_low"
+      echo "psr_top_1khz_db = $&reject_high"
+    end
+    alter vdd acmag=0
+    alter vsig acmag=1
+    setplot const
+  end
   let const.k = k + 1
 end
 
+* current sources' V_SD at the top code, where the pairs' V_GS is largest
 op
 let tail1 = v(vdd) - v(xdut.xamp.s1)
 let tail2 = v(vdd) - v(xdut.xamp.s2)
+let load = v(vdd) - v(out)
+let pairs = v(xdut.xamp.s1) - v(xdut.xamp.x)
+foreach drain_side x y
+  if v(xdut.xamp.s1) - v(xdut.xamp.$drain_side) < pairs
+    let pairs = v(xdut.xamp.s1) - v(xdut.xamp.$drain_side)
+  end
+  if v(xdut.xamp.s2) - v(xdut.xamp.$drain_side) < pairs
+    let pairs = v(xdut.xamp.s2) - v(xdut.xamp.$drain_side)
+  end
+end
 echo "tail1_vsd_v = $&tail1"
 echo "tail2_vsd_v = $&tail2"
+echo "load_vsd_v = $&load"
+echo "pair_vsd_v = $&pairs"
 .endc
 .end

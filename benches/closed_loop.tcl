@@ -13,6 +13,7 @@ if {$mode ni {ac noise}} {
     error "usage: closed_loop.tcl ac|noise ?FOLDER?"
 }
 
+set gains {}
 for {set code 0} {$code < 16} {incr code} {
     set target [expr {250.0 * ($code + 1)}]
 
@@ -23,6 +24,7 @@ for {set code 0} {$code < 16} {incr code} {
 
     if {$mode eq "ac"} {
         measure::print gain_db $gain
+        lappend gains $gain
         measure::print corner_hz $corner
         measure::print ideal_trim_err_pct [expr {100.0 * ($corner / $target - 1.0)}]
     } else {
@@ -31,4 +33,11 @@ for {set code 0} {$code < 16} {incr code} {
             [measure::vector $noise inoise_spectrum] 100.0 $corner]
         measure::print in_uvrms [expr {1e6 * $rms}]
     }
+}
+
+# Lowest and highest gain over the codes, once a run, for the rows that
+# judge the spread over mismatch samples.
+if {$mode eq "ac"} {
+    measure::print gain_min_db [measure::worst min $gains]
+    measure::print gain_max_db [measure::worst max $gains]
 }

@@ -16,9 +16,10 @@ xpt   cs   VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xpa   g    INP  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ weak inversion, gm1 tracks gm2 over codes and corners
 xpb   dm   INN  cs   cs   sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* mirror load
-xna   dm   dm   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for gain, pole far above the loop's crossover
-xnb   g    dm   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low-threshold mirror load. Its V_GS sets the pair's drains, and with a standard
+* nfet the pair kept only 44 mV across it at ff, 85 C, 1.62 V (VCM at 0.405 V).
+xna   dm   dm   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for gain, pole far above the loop's crossover
+xnb   g    dm   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *----------------------------------------------------------------------
 * output stage
@@ -27,7 +28,7 @@ xpo1  OUT  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xpo2  OUT  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpo3  OUT  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpo4  OUT  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xno   OUT  g    VSS  VSS  sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ wide for weak inversion at the top code, gm2 sets Z_out
+xno   OUT  g    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ wide for weak inversion at the top code, gm2 sets Z_out; low threshold, as g is the pair's other drain
 
 * Miller compensation. Its bottom plate (the second pin) sits on OUT, where
 * the 50 pF swamps its parasitic, to keep that capacitance off g.
