@@ -103,23 +103,30 @@ proc statistics::spread_status {lower upper low high} {
 # Configuration
 #======================================================================
 
+# Text of a file that must exist, with carriage returns dropped. What
+# names the file in the error (configuration, log, table).
+proc statistics::read_text {path what} {
+    if {![file isfile $path]} {
+        error "statistics: no such $what: $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [string map {"\r" ""} $text]
+}
+
 # Reads the TOML subset of the signoff configurations: comments, table
 # and array-of-table headers, and key = value with strings, numbers,
 # booleans and one-line arrays or inline tables (kept as text). Returns
 # a dict of top-level keys, each array of tables as a list of dicts.
 proc statistics::read_toml {path} {
-    if {![file isfile $path]} {
-        error "statistics: no such configuration: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path configuration]
 
     set result [dict create]
     set section ""
     set current [dict create]
     set line_number 0
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
+    foreach line [split $text "\n"] {
         incr line_number
         set line [string trim [strip_comment $line]]
         if {$line eq ""} {
@@ -299,15 +306,10 @@ proc statistics::limits_for {rows figure} {
 # is kept as printed, so that the figure fails where it is used.
 proc statistics::read_figures {path} {
     variable number_pattern
-    if {![file isfile $path]} {
-        error "statistics: no such log: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path log]
 
     set figures [dict create]
-    foreach line [split [string map {"\r" ""} $text] "\n"] {
+    foreach line [split $text "\n"] {
         if {![regexp {^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$} \
                 $line -> name value rest]} {
             continue
@@ -351,12 +353,7 @@ proc statistics::sample_folders {run bench corner} {
 proc statistics::read_values {run} {
     variable number_pattern
     set path [file join $run spec values.csv]
-    if {![file isfile $path]} {
-        error "statistics: no such table: $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [string map {"\r" ""} [read $channel]] "\n"] "\n"]
-    close $channel
+    set lines [split [string trimright [read_text $path table] "\n"] "\n"]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "statistics: $path does not start with the header row,where,value,unit,netlist"
     }
@@ -423,12 +420,7 @@ proc statistics::netlist_kinds {values} {
 # make target writes as '$ COMMAND', the output and 'exit status N'.
 proc statistics::read_run_log {run} {
     set path $run.log
-    if {![file isfile $path]} {
-        error "statistics: no such log: $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trimright [string map {"\r" ""} [read $channel]] "\n"] "\n"]
-    close $channel
+    set lines [split [string trimright [read_text $path log] "\n"] "\n"]
     if {![regexp {^\$ (.+)$} [lindex $lines 0] -> command]} {
         error "statistics: $path does not start with '$ COMMAND'"
     }
