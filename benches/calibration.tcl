@@ -169,7 +169,13 @@ foreach {record figure} {trimmed corner_err_pct untrimmed untrimmed_err_pct} {
         set response [measure::read_wrdata [file join $folder ${record}_$setting]]
         lassign [measure::corner [measure::scale $response] \
             [measure::vector $response response] [expr {$target / 10.0}]] gain corner
+        set error [expr {100.0 * ($corner / $target - 1.0)}]
         measure::print ${record}_corner_hz $corner
-        measure::print $figure [expr {100.0 * ($corner / $target - 1.0)}]
+        measure::print $figure $error
+
+        # one value a sample for the rows that take a statistic
+        if {$record eq "trimmed"} {
+            measure::print corner_err_[expr {int($target)}]hz_pct $error
+        }
     }
 }

@@ -22,19 +22,20 @@ xr5 r4   r5 VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xr6 r5   r6 VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xr7 r6   r7 VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xr8 r7   r8 VSS sky130_fd_pr__res_high_po w=0.35 l=715
-xr9 r8   VC VSS sky130_fd_pr__res_high_po w=0.35 l=715
+xr9 r8   vr VSS sky130_fd_pr__res_high_po w=0.35 l=715
 
 *----------------------------------------------------------------------
 * C_rep, C1 array at 1/9 scale
 *----------------------------------------------------------------------
 * Every capacitor is the 12 um unit cell of c1trim, so C_rep tracks C1 in
-* ratio at 1/9 scale. The fixed part is 24 LSB, as in c1trim.
-xcfix VC VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=24 m=24
-xcw0  VC cb0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
-xcw1  VC cb1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=2 m=2
-xcw2  VC cb2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
-xcw3  VC cb3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=8 m=8
-xcw4  VC cb4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=16 m=16
+* ratio at 1/9 scale. The fixed part is 24 LSB, as in c1trim, with 8 of
+* them on the VC port behind xriso.
+xcfix vr VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=16 m=16
+xcw0  vr cb0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1 m=1
+xcw1  vr cb1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=2 m=2
+xcw2  vr cb2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=4 m=4
+xcw3  vr cb3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=8 m=8
+xcw4  vr cb4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=16 m=16
 
 * Weight switches at the VSS plate. An off weight floats, so it adds only
 * its switch junction in series.
@@ -45,17 +46,30 @@ xsw3 cb3 s3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xsw4 cb4 s4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *----------------------------------------------------------------------
-* discharge
+* VC port
 *----------------------------------------------------------------------
-xndis VC dis VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties 18 pF well inside one 10 us cycle
+* The comparator's kickback lands on both of its inputs as one charge. VC
+* and VTH each present 8 unit cells for the nanoseconds of a decision, so
+* the kicks are equal and cancel. xriso holds off the rest of C_rep for
+* that time, and VC lags vr by about 0.15 us, which shifts tau_rep by
+* 0.2 %.
+xriso vr VC VSS sky130_fd_pr__res_high_po w=0.35 l=50                 $ about 50 kOhm, 0.15 us with the port cells
+xcport VC VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=8 m=8         $ equal to VTH's decoupling
 
 *----------------------------------------------------------------------
-* threshold divider, r = 2/3
+* discharge
 *----------------------------------------------------------------------
-* r = n_bottom/(n_top + n_bottom) sets the target tau_rep = T/ln(1/(1 - r)).
-* 2/3 gives 72.8 us, 3 % above R_rep x C1/9 at the target corner, which
-* takes in the loop-gain term, the zero of R1 // R2 and half an LSB. The
-* first cut at 21/31 trimmed every corner 1.3 to 3.1 % high.
+xndis vr dis VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties 18 pF well inside one 10 us cycle
+
+*----------------------------------------------------------------------
+* threshold divider, r = 121/181
+*----------------------------------------------------------------------
+* r = R_bottom/(R_top + R_bottom) sets the target tau_rep = T/ln(1/(1 - r)).
+* The top string is 10 units and the bottom string 20 units in series with
+* six in parallel, 20 1/6 units in all, so r = 0.6685. Every part is R_u,
+* so the ratio holds at every corner. The sixth of a unit raises r from 2/3
+* by 0.0018 and lowers tau_rep's target by 0.5 %, which centres the
+* search's rounding point between codes.
 xrt1  VDD t1  VSS sky130_fd_pr__res_high_po w=0.35 l=715   $ top string, 10 units
 xrt2  t1  t2  VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xrt3  t2  t3  VSS sky130_fd_pr__res_high_po w=0.35 l=715
@@ -86,10 +100,17 @@ xrb17 b16 b17 VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xrb18 b17 b18 VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xrb19 b18 b19 VSS sky130_fd_pr__res_high_po w=0.35 l=715
 xrb20 b19 b20 VSS sky130_fd_pr__res_high_po w=0.35 l=715
-xnen b20 en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ R_on under 0.1 % of a unit, off after the search
+xrq1  b20 q   VSS sky130_fd_pr__res_high_po w=0.35 l=715   $ six in parallel, a sixth of a unit
+xrq2  b20 q   VSS sky130_fd_pr__res_high_po w=0.35 l=715
+xrq3  b20 q   VSS sky130_fd_pr__res_high_po w=0.35 l=715
+xrq4  b20 q   VSS sky130_fd_pr__res_high_po w=0.35 l=715
+xrq5  b20 q   VSS sky130_fd_pr__res_high_po w=0.35 l=715
+xrq6  b20 q   VSS sky130_fd_pr__res_high_po w=0.35 l=715
+xnen q en VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ R_on under 0.1 % of a unit, off after the search
 
-* Kickback decoupling. With the divider's 5 MOhm, 8 units settle VTH from
-* VDD in 12 us, well inside the 90 us before the first strobe.
+* Kickback decoupling, equal to the VC port. With the divider's 4.8 MOhm,
+* 8 units settle VTH from VDD in 12 us, well inside the 90 us before the
+* first strobe.
 xcth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=8 m=8
 
 .ends replica

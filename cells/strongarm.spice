@@ -10,17 +10,19 @@
 *----------------------------------------------------------------------
 * input pair and tail
 *----------------------------------------------------------------------
-xtail tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast enough, speed is not needed at 100 kHz
-xinp  dp VC  tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 2 um2 for offset, gate small for kickback
-xinn  dn VTH tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ matches xinp
+xtail tail strobe VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ weak, long integration puts the pair's gain ahead of the latch
+xinp  dp VC  tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6         $ 16 um2, pair sigma 1.2 mV, wide for low overdrive
+xinn  dn VTH tail VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6         $ matches xinp
 
 *----------------------------------------------------------------------
 * regenerative latch
 *----------------------------------------------------------------------
-xnlp outp outn dp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ short for fast regeneration
-xnln outn outp dn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xplp outp outn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal to the nfets, trip is not critical
-xpln outn outp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Behind the weak tail the latch nfets carry a tenth of their mismatch to
+* the input and the pfets almost none.
+xnlp outp outn dp VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 um2, 0.3 mV at the input
+xnln outn outp dn VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xplp outp outn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 um2, under 0.1 mV at the input
+xpln outn outp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *----------------------------------------------------------------------
 * reset while strobe is low
