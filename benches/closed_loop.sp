@@ -43,6 +43,8 @@ let offset = 0
 let reject_low = 0
 let reject_high = 0
 
+* Each code's plots are dropped once written, because 16 codes of every
+* node reached 3.5 GB a run. A save list would leave .noise with no data.
 op
 let const.vsup = v(vdd)
 set supply = "$&vsup"
@@ -153,6 +155,7 @@ while k < 16
     alter vsig acmag=1
     setplot const
   end
+  destroy all
   let const.k = k + 1
 end
 

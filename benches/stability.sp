@@ -64,6 +64,10 @@ let side = 0
 let setting = 0
 let drive = 0
 
+* Each code's plots are dropped once written, and only the probed nodes
+* are kept, because 16 codes of every node reached 2.8 GB a run.
+save vdd out vcm i(vmain) i(vfollow)
+
 op
 let const.vsup = v(vdd)
 set supply = "$&vsup"
@@ -129,6 +133,7 @@ while k < 16
   alter ifollow acmag=0
 
   setplot const
+  destroy all
   let const.k = k + 1
 end
 .endc
