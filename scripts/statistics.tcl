@@ -613,9 +613,56 @@ proc statistics::header {name target commands statuses kinds root} {
     return $lines
 }
 
-# Netlist kinds from values.csv, or where no row gave a value, the
-# netlists that signoff's closing line names.
-proc statistics::netlist_text {kinds outputs} {
+# Which cells a run simulated extracted and which as schematics, from
+# the netlists that signoff leaves in RUN/netlists: CELL.schematic.spice
+# for a schematic, CELL.spice opening with Magic's extraction line for a
+# layout. The kit's own cells (folder kit) are not counted. Returns ""
+# where no run has that folder.
+proc statistics::netlist_files {runs} {
+    set extracted {}
+    set schematic {}
+    set seen 0
+    foreach run $runs {
+        set folder [file join $run netlists]
+        if {![file isdirectory $folder]} {
+            continue
+        }
+        set seen 1
+        foreach path [lsort [glob -nocomplain -type f -directory $folder *.spice]] {
+            set name [file tail $path]
+            if {[regexp {^(.+)\.schematic\.spice$} $name -> cell]} {
+                set list schematic
+            } elseif {[regexp {^(.+)\.spice$} $name -> cell]
+                    && [regexp -nocase {^\*[^\n]*extracted} [read_text $path netlist]]} {
+                set list extracted
+            } else {
+                error "statistics: can't tell whether $path is a schematic or an extraction"
+            }
+            if {$cell ni [set $list]} {
+                lappend $list $cell
+            }
+        }
+    }
+    if {!$seen} {
+        return ""
+    }
+    set parts {}
+    if {[llength $extracted] > 0} {
+        lappend parts "extracted layout (capacitance only): [join $extracted ", "]"
+    }
+    if {[llength $schematic] > 0} {
+        lappend parts "schematic: [join $schematic ", "]"
+    }
+    return "[join $parts "; "] (the runs' netlists)"
+}
+
+# Netlist kinds from the runs' netlists, else from values.csv, or where
+# no row gave a value, the netlists that signoff's closing line names.
+proc statistics::netlist_text {kinds outputs {runs {}}} {
+    set text [netlist_files $runs]
+    if {$text ne ""} {
+        return $text
+    }
     if {[llength $kinds] > 0} {
         return "[join $kinds ", "] (values.csv)"
     }
@@ -692,7 +739,7 @@ proc statistics::mismatch_record {root config target corner run} {
     }
 
     set lines [header mismatch.txt $target [list $command] [list $status] \
-        [netlist_text $kinds [list $output]] $root]
+        [netlist_text $kinds [list $output] [list $run]] $root]
     lappend lines "" "1. Signoff output" ""
     lappend lines {*}$output
     lappend lines "" "2. Statistics over the samples at $corner" ""
@@ -790,7 +837,7 @@ proc statistics::crossings_record {root config target runs} {
     }
 
     set lines [header crossings.txt $target $commands $statuses \
-        [netlist_text $kinds $outputs] $root]
+        [netlist_text $kinds $outputs $runs] $root]
     set section 0
     foreach run $runs output $outputs {
         lappend lines "" "[incr section]. Signoff output, [file tail $run]" ""

@@ -1,0 +1,2 @@
+.subckt amp A B
+.ends

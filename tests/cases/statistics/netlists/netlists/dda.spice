@@ -1,0 +1,3 @@
+* dda, extracted by Magic
+.subckt dda A B
+.ends

@@ -1,0 +1,2 @@
+.subckt idac A B
+.ends
