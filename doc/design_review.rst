@@ -5,12 +5,17 @@ EURAMP design review
 --------
 
 The plan of the macro (EURAMP architecture) was reviewed before design work against the EURAMP
-specification and its locked limits. A second review of the plan added two cases. This document
-keeps the project's own table of every finding, with the run that covers it and the result of
-that run on the first-cut schematics. Every figure below comes from the schematic, with the
-estimated wire loads and junction areas of the cells, and names the bench and corner that gave
-it. The runs are those of ``signoff run signoff/euramp.toml``
-inside ``make test`` on 2026-12-22, at the corners tt, ss_cold, ss_hot and ff_hot.
+specification and its locked limits. A second review of the plan added two cases, and a review
+of the first whole circuit added six more. This document keeps the project's own table of every
+finding, with the run that covers it and the result of that run.
+
+The results in sections 2 and 3 are those of the first-cut schematics, with the estimated wire
+loads and junction areas of the cells, from ``signoff run signoff/euramp.toml`` inside
+``make test`` on 2026-12-22 at the corners tt, ss_cold, ss_hot and ff_hot. The results in
+section 4 come from the present circuit, whose DDA is simulated as its extracted layout
+(capacitance only) with the other blocks as schematics: ``signoff run signoff/euramp.toml``
+inside ``.ci/run`` on a clean clone on 2026-12-23 (commit ed7ed49), and the records of
+``make mismatch`` and ``make crossings`` of the same day (doc/runs/).
 
 2. Findings of the first review
 -------------------------------
@@ -132,7 +137,92 @@ Both cases held for the plan and are kept in the table below.
      - noise at every code and corner: 4.76 uVrms or less. At ss_hot the lowest codes give
        4.28 (code 0) and 4.76 uVrms (code 1), against 4.31 uVrms at the top code.
 
-4. Open points
+4. Cases of the review of the first circuit
+-------------------------------------------
+
+The first whole circuit was read as netlists and bench records, re-run on a clean clone, and its
+ac, stability, thd and calibration benches were run once at the three corner crossings. The table
+below gives each case with its failing case, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 13
+     - Gain under mismatch. 30 samples at tt gave a standard deviation of 0.14 dB, so mean minus
+       3 sigma at the worst code was 19.46 dB, outside 19.5 dB. In weak inversion each pair's gm
+       follows its own tail, so the tails' current ratio sets the gain.
+     - high
+     - Each tail is 16 of the idac's w=4 l=2 units in series pairs: the current of 4 units with
+       four times their area, drawn in common centroid. One w=8 l=4 device per unit would carry
+       27 % less, because the threshold moves with l. A run that enlarged only the tails cut the
+       spread to 0.08 dB, which shows the cause.
+     - make mismatch, 30 samples: lowest gain over the codes 19.93 dB mean, 0.090 dB sigma, mean
+       minus 3 sigma 19.66 dB; highest 19.96 dB, mean plus 3 sigma 20.22 dB. Project rows
+       gain_low_3sigma and gain_high_3sigma on the 8 CI samples: 19.65 to 20.16 dB.
+   * - 14
+     - Calibration under mismatch. 30 samples at tt ended at codes 12 to 15 with a corner error of
+       mean -1.54 % and sigma 1.65 %, so mean minus 3 sigma was -6.5 %. The StrongARM's own
+       offset bench then measured a sigma of 9.7 mV, mostly from its minimum-length latch nfets.
+     - high
+     - A weak tail (w=0.5 l=2) lets the 16 um2 input pair build gain before the latch, whose
+       devices are now longer. The replica's VC port presents the same 8 MIM units as VTH, so the
+       kickback is common-mode. The offset bench is a project row (comparator_offset, 3 sigma
+       within 6.6 mV).
+     - make mismatch: offset 0.23 mV mean, 1.31 mV sigma, -3.70 to 4.17 mV at 3 sigma. Every
+       sample trims to code 13, corner error within -0.10 to 1.26 % at 3 sigma at the three
+       codes. Rows corner_3sigma_250hz, _1000hz and _4000hz on the 8 CI samples: -0.03 to 1.23 %.
+   * - 15
+     - The search's result was not centred: -2.35, -2.33, -1.61 and -1.06 % at tt, ss_cold,
+       ss_hot and ff_hot.
+     - medium
+     - Threshold divider at 121/181 (the bottom string ends in six units in parallel), which
+       puts the rounding point 0.02 LSB from centre on average over the corners.
+     - calibration at the four corners: codes 13, 29, 5 and 3, each the best code, with corner
+       errors from -1.42 % (ss_hot) to 1.01 % (tt) (row corner).
+   * - 16
+     - Tails' V_SD 0.110 V at ss_cold against 0.27 V in the headroom budget. Supply rejection at
+       the top code fell to 31.7 dB at ss_cold. Low-threshold pairs gave the tails 0.60 V but
+       left the pairs with 0.05 V at ff_hot.
+     - medium
+     - Pairs of w=100 l=4 (twice the W/L of w=50 l=8) lower V_GS in weak inversion and stay
+       regular-threshold. The ac bench prints the tails', pairs' and stage-2 load's V_SD and the
+       supply rejection at 217 Hz and 1 kHz at the lowest and top codes.
+     - ac at the four corners: tails 0.178 V or more (ss_cold), pairs 0.428 V or more (ss_hot),
+       load 1.22 V or more. Supply rejection at the top code 57.9 to 68.0 dB at 217 Hz (65.5 dB
+       at ss_cold), at the lowest code 51.2 to 51.5 dB. make crossings: tails 0.178 V or more.
+   * - 17
+     - Systematic output offset of -29.5 mV at the top code at tt, an input offset near 3 mV that
+       grows with the bias.
+     - low
+     - The pairs' change to l=4 cut it to -8.95 mV at tt. The part that remains follows the
+       mirror's I x R_s, which no fixed stage-2 size cancels at every code. Stage 2's width moved
+       it by about 1 mV and stays at w=60.
+     - ac prints it at every code and corner: -16.4 mV (ff_hot, top code) to -0.2 mV. No row
+       judges it, and the README states it.
+   * - 18
+     - The VCM follower's output impedance up to 4 kHz at the top code reached 4.7 kOhm at ff,
+       85 C, 1.62 V, against 3 kOhm. Its pair ran in triode against a regular-threshold mirror.
+     - medium
+     - The follower's mirror and output nfet are low-threshold. The project row vcm_zout holds
+       3 kOhm at the four corners.
+     - stability: 683 to 1268 Ohm at the four corners (row vcm_zout), 1321 Ohm at the worst
+       crossing (make crossings).
+   * - 19
+     - Phase margin was 59.97 deg at its worst crossing and 60.4 deg at ss_cold before layout,
+       and must hold 55 deg on the extracted core.
+     - medium
+     - None needed beyond the changes above. The extracted DDA carries its own wiring (2.1 pF in
+       all, signoff's dda.wiring_fF) in every row.
+     - stability on the extracted DDA: 66.6 deg or more at the four corners (row phase_margin),
+       66.8 deg or more at the crossings.
+
+5. Open points
 --------------
 
 The sar bench (finding 6) and the drift target (finding 7) are not built yet and stand in the

@@ -12,7 +12,8 @@ drc(full) style on the GDS from ``make layout``, 2026-12-23).
 Each pair device is now drawn as two halves of w = 25 um, one above the
 other, and the two rows share the ring side between them, which taps
 the well in the middle. The halves' stripes are joined in metal2 across
-that tap. LVS merges the halves, so the drawn pairs match the
+that tap. LVS merges the halves, so the drawn pairs matched the
 schematic's four devices of w = 50 a side, and the extracted netlist
-holds eight of w = 25. The same DRC then found no error, and
+held eight of w = 25. The pairs are now four devices of w = 100 a side,
+drawn as eight fingers of w = 50 a side in the same two halves. The same DRC then found no error, and
 ``signoff run signoff/dda.toml`` passed drc and lvs (2026-12-23).

@@ -7,9 +7,10 @@ R2 and the amplifier bias together, so the integrated input noise stays at 6 uVr
 the supply current falls with the bandwidth. At reset release a 5-bit successive-approximation
 search trims C1 against a replica RC, so the -3 dB corner lands within 6 % of its target.
 
-This release holds every block as a first-cut transistor schematic with the trim logic in
-SystemVerilog. The DDA core is not drawn yet, and the Verilog-A model, the logic's own bench and
-its flow are still to come (section 5).
+In this release the DDA core is drawn (layout/dda.tcl) and every row simulates its extraction,
+capacitance only. The other blocks are transistor schematics with estimated wire loads, and the
+trim logic is SystemVerilog. The Verilog-A model, the logic's own bench and its flow are still to
+come (section 5).
 
 ## 1. Block diagram
 
@@ -35,66 +36,111 @@ lists them.
 
 | Block | File | Contents |
 |---|---|---|
-| dda | cells/dda.spice | Two pfet pairs with separate tails, degenerated nfet mirror, nfet stage 2, Miller Cc with nulling resistor |
+| dda | cells/dda.spice, layout/dda.tcl | Two pfet pairs (w=100 l=4, four a side) with separate tails of 16 idac units each in series pairs, degenerated nfet mirror, nfet stage 2, Miller Cc with nulling resistor. Drawn with both pairs and both tails in common centroid |
 | rdac | cells/rdac.spice | 16 res_high_po legs, 15 switched by transmission gates at the VCM end |
 | c1trim | cells/c1trim.spice | 216 fixed MIM unit cells and weights of 9 to 144 cells, off weights shorted to OUT |
 | idac | cells/idac.spice | IREF diode and 16 unit mirror legs into the VBP diode |
 | codebuf | cells/codebuf.spice | 15 inverter pairs giving b and bb |
-| vcm | cells/vcm.spice, cells/vcmbuf.spice | Divider to VDD/4, follower biased from VBP, 50 pF |
-| replica | cells/replica.spice | One R2 leg charging C1's array at 1/9 scale, threshold divider at 2/3 of VDD |
-| strongarm | cells/strongarm.spice | Clocked comparator with an SR latch |
+| vcm | cells/vcm.spice, cells/vcmbuf.spice | Divider to VDD/4, two-stage follower biased from VBP with a low-threshold nfet mirror, 50 pF |
+| replica | cells/replica.spice | One R2 leg charging C1's array at 1/9 scale, VC port matched to VTH's decoupling, threshold divider at 121/181 of VDD |
+| strongarm | cells/strongarm.spice | Clocked comparator with a weak tail, a 16 um2 input pair and an SR latch |
 | trim_sar | rtl/trim_sar.sv | 5-bit search, 10 clock cycles a bit, TRIM loaded when the search ends |
 | preamp, calib, euramp | cells/preamp.spice, cells/calib.spice, cells/euramp.spice | Levels above the leaves, with the logic in d_cosim through kit buffers |
 
 ## 2. Results
 
 Every figure in the table below comes from one run of `signoff run signoff/euramp.toml` inside
-`make test` on 2026-12-22, on the schematics with estimated wire loads and junction areas. Each
-row gives the worst value over the four corners (tt, ss_cold, ss_hot, ff_hot), or over eight
-mismatch samples at tt, and the bench and corner that gave it. The DDA core is not drawn yet, so
-no figure comes from an extracted layout or from the model.
+`.ci/run` on a clean clone on 2026-12-23 (commit ed7ed49). The DDA is its extracted layout
+(capacitance only) and every other block is its schematic with estimated wire loads and junction
+areas (signoff's status words "on the schematic" cover such a mixed netlist). Each row gives the
+worst value over the four corners (tt, ss_cold, ss_hot, ff_hot), or over eight mismatch samples at
+tt, and where it was found.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| noise | 6 uVrms or less | 4.76 uVrms | ss_hot, code 1 | noise |
-| noise_stretch (stretch) | 4 uVrms or less | 4.76 uVrms, missed | ss_hot, code 1 | noise |
-| thd | -50 dBc or less | -66.1 dBc | ff_hot | thd |
-| thd_mismatch | -50 dBc or less | -64.3 dBc | tt, sample 1 | thd |
-| gain | 19.5 to 20.5 dB | 19.90 dB | ss_cold | ac |
-| gain_mismatch | 19.5 to 20.5 dB | 19.66 dB | tt, sample 8 | ac |
-| phase_margin | 55 deg or more | 60.4 deg | ss_cold, trim 11111 | stability |
-| vcm_phase_margin | 55 deg or more | 66.5 deg | ss_cold | stability |
+| noise | 6 uVrms or less | 4.18 uVrms | ff_hot | noise |
+| noise_stretch (stretch) | 4 uVrms or less | 4.18 uVrms, missed | ff_hot | noise |
+| thd | -50 dBc or less | -67.4 dBc | ff_hot | thd |
+| thd_mismatch | -50 dBc or less | -60.9 dBc | tt, sample 2 | thd |
+| gain | 19.5 to 20.5 dB | 19.92 dB | ff_hot | ac |
+| gain_mismatch | 19.5 to 20.5 dB | 19.79 dB | tt, sample 8 | ac |
+| gain_low_3sigma, gain_high_3sigma (project rows) | 19.5 to 20.5 dB | 19.65 to 20.16 dB | tt, 8 samples | ac |
+| phase_margin | 55 deg or more | 66.6 deg | ss_cold | stability |
+| vcm_phase_margin | 55 deg or more | 68.3 deg | ss_cold | stability |
+| vcm_zout (project row) | 3000 Ohm or less | 1268 Ohm | ss_hot | stability |
 | idd_top | 40 uA or less | 32.1 uA | tt | idd |
-| idd_low | 20 % or less | 9.2 % | ff_hot | idd |
-| corner | -6 to 6 % | -2.35 % | tt | calibration |
-| corner_mismatch | -6 to 6 % | 3.28 % | tt, sample 8 | calibration |
-| corner_untrimmed (printed) | none | -31.6 to 30.6 % | ff_hot, ss_cold | calibration |
+| idd_low | 20 % or less | 9.4 % | ff_hot | idd |
+| corner | -6 to 6 % | -1.42 % | ss_hot | calibration |
+| corner_mismatch | -6 to 6 % | 1.07 % | tt, sample 5 | calibration |
+| corner_3sigma_250hz, _1000hz, _4000hz (project rows) | -6 to 6 % | -0.03 to 1.23 % | tt, 8 samples | calibration |
+| corner_untrimmed (printed) | none | -31.6 to 31.1 % | ff_hot, ss_cold | calibration |
 | cal_time | 1.5 ms or less | 0.535 ms | every corner | calibration |
-| main_tt | 19.5 to 20.5 dB | 19.96 dB | tt | top |
-| main | 19.5 to 20.5 dB | 19.94 dB | ff_hot | top |
-| corner_path (project row) | -3.27 to -2.76 dB | -3.14 dB | tt | top |
+| comparator_offset (project row) | -6.6 to 6.6 mV | -3.52 to 4.14 mV | tt, 8 samples | strongarm |
+| main_tt | 19.5 to 20.5 dB | 19.97 dB | tt | top |
+| main | 19.5 to 20.5 dB | 19.95 dB | ff_hot | top |
+| corner_path (project row) | -3.27 to -2.76 dB | -3.10 dB | ss_hot | top |
 | model_noise, logic_bench, logic_reset, flow rows | | not built | | |
 
-The same run printed the figures below, which no row judges.
+A project row with a statistic holds mean plus and minus three standard deviations of the eight
+samples, and the table gives that span.
+
+The drawn core has a configuration of its own, `signoff/dda.toml` (kind analog, corners tt,
+ss_cold and ff_hot). The same CI run ended it SIGNOFF PASS: zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, an LVS match, an area of 22,323 um2, and an input-referred noise
+density of the DDA alone at 1 kHz with the top code's bias of 47.96 to 57.68 nV/rtHz (ff_hot)
+against 65 nV/rtHz, the amplifier's share of the noise budget. The picture below is generated by
+`make layout-picture`.
+
+![DDA core layout](doc/figures/dda_layout.png)
+
+The same run printed the figures below at the four corners, which no row judges (extracted DDA).
 
 | Figure | Value | Bench |
 |---|---|---|
-| Trim code found by the search | 14 (tt), 30 (ss_cold), 5 (ss_hot), 3 (ff_hot) | calibration, top |
-| Corner error with the ideal trim, every code | -1.71 to 0.47 % | ac |
-| Tails' V_SD | 0.110 V (ss_cold) to 0.586 V (ff_hot) | ac |
-| VCM output impedance up to 4 kHz, top code | 696 to 1417 Ohm | stability |
-| VCM peak swing at 10 mVrms, 1 kHz | 0.11 to 0.17 mV | thd |
-| VCM peak swing with both tones of the top bench | 0.41 to 0.55 mV | top |
+| Trim code found by the search | 13 (tt), 29 (ss_cold), 5 (ss_hot), 3 (ff_hot) | calibration, top |
+| Corner error with the ideal trim, every code | -1.64 to 0.91 % | ac |
+| Output offset, OUT against VCM, every code | -16.4 mV (ff_hot, top code) to -0.2 mV (ss_cold, code 0) | ac |
+| Supply rejection at 217 Hz, OUT against VDD, lowest and top code | 51.2 to 51.5 dB and 57.9 to 68.0 dB | ac |
+| Supply rejection at 1 kHz, lowest and top code | 46.5 to 47.1 dB and 55.8 to 60.0 dB | ac |
+| Tails' V_SD at the top code | 0.178 V (ss_cold) to 0.683 V (ff_hot) | ac |
+| Pairs' V_SD at the top code | 0.428 V (ss_hot) to 0.692 V (ss_cold) | ac |
+| Stage-2 load's V_SD at the top code | 1.22 V (ss_cold) to 1.50 V (ff_hot) | ac |
+| VCM output impedance up to 4 kHz, top code | 683 to 1268 Ohm | stability |
+| VCM peak swing at 10 mVrms, 1 kHz | 0.11 to 0.12 mV | thd |
+| VCM peak swing with both tones of the top bench | 0.40 to 0.47 mV | top |
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took 1068 s.
+The whole CI run (`.ci/run` on a clean clone, 8 cores) took 7 min 46 s, of which `make test` took
+464 s.
 
-Two circuit faults are planted by the same run, each as a patch on a copy of the project, and both
-were caught. The table below lists them.
+Two make targets outside CI judge mismatch and the corner crossings, and write generated records
+(doc/runs/mismatch.txt and doc/runs/crossings.txt, extracted DDA, 2026-12-23). `make mismatch`
+runs 30 fixed-seed samples at tt of the ac, thd, calibration and strongarm benches. The table
+below gives its mean and mean plus and minus three standard deviations at the worst code.
 
-| Patch | Slip | Row that catches it |
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limits |
+|---|---|---|---|---|---|
+| Gain, lowest over the codes | 19.93 dB | 0.090 dB | 19.66 dB | 20.21 dB | 19.5 to 20.5 dB |
+| Gain, highest over the codes | 19.96 dB | 0.087 dB | 19.69 dB | 20.22 dB | 19.5 to 20.5 dB |
+| Corner error, 250 Hz code | 1.02 % | 0.079 % | 0.79 % | 1.26 % | -6 to 6 % |
+| Corner error, 1 kHz code | 0.50 % | 0.071 % | 0.29 % | 0.72 % | -6 to 6 % |
+| Corner error, 4 kHz code | 0.12 % | 0.075 % | -0.10 % | 0.35 % | -6 to 6 % |
+| StrongARM offset | 0.23 mV | 1.31 mV | -3.70 mV | 4.17 mV | -6.6 to 6.6 mV |
+| THD | -73.5 dBc | 7.4 dB | | -51.2 dBc | -50 dBc or less |
+
+`make crossings` runs the block benches (benches/blocks/) and the ac, stability, thd, calibration
+and strongarm benches once at ff, 85 C, 1.62 V, res and cap high; at ff, -20 C, 1.62 V, res and cap
+low; and at ss, -20 C, 1.62 V, res and cap high. Every row held at all three: phase margin 66.8 deg
+or more, VCM output impedance 1321 Ohm or less, tails' V_SD 0.178 V or more, corner error -0.95
+to 1.69 %, THD -68.6 dBc or less.
+
+Three faults are planted, each as a patch on a copy of the project, and all three were caught in
+the same CI run. The table below lists them.
+
+| Patch | Slip | Check that catches it |
 |---|---|---|
 | tests/faults/r2_leg_units.patch | R2 legs of 8 unit resistors instead of 9 | gain (ac) |
 | tests/faults/trim_bit_order.patch | TRIM[4:0] wired to c1trim in reverse bit order | corner_path (top) |
+| tests/faults/pair2_well_on_s1.patch | Pair 2's n-well tied to pair 1's source in the layout | lvs (signoff/dda.toml) |
 
 The top bench stops CLK after 80 cycles, once the search has ended, so that its tone window is
 free of clock edges and the run stays short. The idd bench keeps the clock running.
@@ -119,7 +165,7 @@ The macro's ports are listed below.
 ## 4. Use
 
 Two commands set up and run everything on a fresh machine of the project's kind. The first builds
-the logic and runs the whole-circuit bench at tt, from the supply ramp through calibration to the
+the logic and the DDA's layout and runs the whole-circuit bench at tt, from the supply ramp through calibration to the
 amplified tones, and prints its figures. The second builds everything from source, runs the
 project's own tests and runs `signoff run` on each configuration in `signoff/`.
 
@@ -129,13 +175,23 @@ make test
 ```
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with
-XSPICE d_cosim, Icarus Verilog 13, Yosys with `read_slang`, tclsh 8.6 and make, with the sky130A
-kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls and runs `make test`
+XSPICE d_cosim, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, tclsh 8.6 and
+make, with the sky130A kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module
+(`$PYTHON_EXE`). `.ci/run` installs the Debian packages that it calls and runs `make test`
 with an empty home folder.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`,
 which `make test` prints.
+
+Four more targets serve design work outside CI. The table below lists them.
+
+| Target | Does |
+|---|---|
+| make layout | Draws the DDA core with Magic into build/layout/dda.gds |
+| make layout-picture | Renders doc/figures/dda_layout.png from that layout |
+| make mismatch | 30 mismatch samples at tt (SAMPLES and JOBS may be set), record in doc/runs/mismatch.txt |
+| make crossings | Shortest benches at the three corner crossings, record in doc/runs/crossings.txt |
 
 ## 5. Open items
 
@@ -145,23 +201,25 @@ The list below names them.
 - The Verilog-A model, its bench and the model row (model_noise).
 - The trim logic's self-checking bench and reset test in Icarus (logic_bench, logic_reset).
 - The OpenROAD flow of the trim logic (flow_violations, flow_setup, flow_hold).
-- The drawn DDA core, its extraction and its configuration of kind analog.
 - The drift make target, which trims at one end of the temperature range and measures at the other.
-- Three planted faults: one that moves a figure of the model, one in the layout and one in the logic.
+- Two planted faults: one that moves a figure of the model and one in the logic.
 - A reset pulse returns TRIM to 10000 until the new search ends. Holding C1's code through a
   recalibration needs a power-on reset, which the port list does not have.
-- The blocks' shortest benches at the corner crossings (ff at 85 C and 1.62 V, ff at -20 C with
-  res and cap low, ss at -20 C with res and cap high) have not been run.
-- The stretch row noise_stretch is missed (4.76 uVrms at ss_hot).
+- The stretch row noise_stretch is missed (4.18 uVrms at ff_hot, extracted DDA).
+
+The systematic output offset grows with the bias to -16.4 mV at the top code (ff_hot). It follows
+the mirror's I x R_s, which no fixed stage-2 size cancels at every code, and no row judges it.
 
 ## 6. Repository
 
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block |
+| layout | Magic Tcl script of the DDA core, its make rules and the picture script |
 | rtl | Trim search logic and its make rules |
 | benches | ngspice testbenches and the Tcl scripts that read their records |
-| scripts | measure.tcl, the project's measurements (THD, tone level, noise integration, -3 dB corner, loop gain and phase margin) |
-| signoff | Sign-off configuration, the locked limits' copy and the pending list |
+| scripts | measure.tcl, the project's measurements (THD, tone level, noise integration, -3 dB corner, loop gain and phase margin), and statistics.tcl, the records of the mismatch and crossing runs |
+| signoff | Sign-off configurations (euramp, dda), the locked limits' copy and the pending list |
+| runs | Configuration and make rules of the mismatch and crossing runs |
 | tests | Tests of the measurements, their cases and the planted faults |
-| doc | Design review and notes on design failures |
+| doc | Design review, notes on design failures, run records and figures |
