@@ -5,17 +5,13 @@
 SAMPLES ?= 30
 JOBS    ?= 8
 
-# The comparator's offset bench joins both runs once the sign-off
-# configuration has it.
-STRONGARM := $(shell grep -qs '^name *= *"strongarm"' signoff/euramp.toml && echo strongarm)
-
-MISMATCH_BENCHES := ac thd calibration $(STRONGARM)
+MISMATCH_BENCHES := ac thd calibration strongarm
 MISMATCH_SIM     := $(SIGNOFF) sim signoff/euramp.toml $(MISMATCH_BENCHES) --corner tt \
                     --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 
 CROSSINGS        := ff_hot_low_vdd ff_cold ss_cold_rc_high
 CROSSING_BENCHES := c1trim_check idac_check rdac_check vcm_check ac stability thd calibration \
-                    $(STRONGARM)
+                    strongarm
 
 .PHONY: mismatch crossings
 
