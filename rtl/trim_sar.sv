@@ -23,11 +23,20 @@ module trim_sar (
 
     typedef enum logic [1:0] {START, SEARCH, LOAD, IDLE} state_t;
 
+    // The flops see the port through always_comb, which runs once at time
+    // zero after every procedure has started (IEEE 1800, 9.2.2.2). A reset
+    // already low when simulation starts, as d_cosim sets its inputs, then
+    // clears them as the level does in silicon. Synthesis keeps a wire.
+    logic async_rst_n;
+
+    always_comb
+        async_rst_n = rst_n;
+
     // reset release synchroniser
     logic [1:0] sync;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
+    always_ff @(posedge clk or negedge async_rst_n)
+        if (!async_rst_n)
             sync <= 2'b00;
         else
             sync <= {sync[0], 1'b1};
