@@ -1,0 +1,7 @@
+#======================================================================
+# padding.tcl    site padding around the tie cell
+#======================================================================
+
+# conb_1 beside some cells breaks npc.2 in the kit's DRC deck. A padding
+# set on the master outlasts the flow's own global padding.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

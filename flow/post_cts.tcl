@@ -1,0 +1,11 @@
+#======================================================================
+# post_cts.tcl    timing repair on the built clock tree
+#======================================================================
+
+set ::clock_tree_built 1
+source $::env(TRIM_SAR_SDC)
+source [file join [file dirname [info script]] padding.tcl]
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
