@@ -1,0 +1,6 @@
+# Drift test configuration: a corner without other_temp.
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27

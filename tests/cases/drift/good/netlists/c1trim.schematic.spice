@@ -1,0 +1,3 @@
+* c1trim
+.subckt c1trim a b
+.ends

@@ -1,0 +1,3 @@
+* dda, extracted by Magic
+.subckt dda a b
+.ends
