@@ -7,16 +7,26 @@ TCLSH    ?= tclsh
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
+include model/model.mk
 include layout/layout.mk
 include runs/runs.mk
+include runs/drift.mk
 
-.PHONY: all sim test unit signoff pending clean
+.PHONY: all sim flow plots test unit signoff pending clean
 
-all: rtl layout
+all: rtl model layout
 
 # whole circuit at the typical corner, from the supply ramp
-sim: rtl layout
+sim: rtl model layout
 	$(SIGNOFF) sim signoff/euramp.toml top --corner tt --samples 0
+
+# trim_sar through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	$(SIGNOFF) sim signoff/euramp.toml flow
+
+# datasheet plots from the records of the last signoff run
+plots:
+	$(TCLSH) scripts/plots.tcl build/signoff/euramp/spec doc/figures
 
 # project tests, then sign-off of every configuration
 test: rtl rtl-synth unit signoff
@@ -24,7 +34,7 @@ test: rtl rtl-synth unit signoff
 unit:
 	$(TCLSH) tests/run.tcl
 
-signoff: rtl layout pending
+signoff: rtl model layout pending
 	@for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -42,6 +42,7 @@ let error = 0
 let offset = 0
 let reject_low = 0
 let reject_high = 0
+let supply = 0
 
 * Each code's plots are dropped once written, because 16 codes of every
 * node reached 3.5 GB a run. A save list would leave .noise with no data.
@@ -60,10 +61,12 @@ while k < 16
     end
     let const.i = i + 1
   end
-  * output offset against VCM
+  * output offset against VCM, and the supply current with IREF
   op
   let const.offset = 1000*(v(out) - v(vcm))
   echo "out_offset_mv = $&offset"
+  let const.supply = -1e6*i(vdd)
+  echo "supply_ua = $&supply"
 
   let const.target = 250*(k+1)
   let const.reference = target/10

@@ -5,7 +5,7 @@
 SAMPLES ?= 30
 JOBS    ?= 8
 
-MISMATCH_BENCHES := ac thd calibration strongarm
+MISMATCH_BENCHES := ac noise stability thd idd calibration top strongarm model noclock
 MISMATCH_SIM     := $(SIGNOFF) sim signoff/euramp.toml $(MISMATCH_BENCHES) --corner tt \
                     --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 
@@ -20,7 +20,7 @@ CROSSING_BENCHES := c1trim_check idac_check rdac_check vcm_check ac stability th
 #----------------------------------------------------------------------
 # Each run log holds the command, signoff's output and its exit status,
 # which the record reads back.
-mismatch: rtl layout
+mismatch: rtl model layout
 	@mkdir -p build doc/runs
 	@echo '$$ $(MISMATCH_SIM)' > build/mismatch.log
 	@echo '== $(MISMATCH_SIM)'
@@ -33,7 +33,7 @@ mismatch: rtl layout
 # shortest benches at the corner crossings
 #----------------------------------------------------------------------
 # One run a crossing, so that signoff judges every row at each of them.
-crossings: rtl layout
+crossings: rtl model layout
 	@mkdir -p build/crossings doc/runs
 	@for corner in $(CROSSINGS); do \
 	    command="$(SIGNOFF) sim runs/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/crossings/$$corner"; \

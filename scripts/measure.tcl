@@ -285,6 +285,70 @@ proc measure::peak_deviation {times values start stop} {
     return [worst max [lmap value $window {expr {abs($value - $mean)}}]]
 }
 
+# Settling after an event at time start: the time from start until the
+# value last lies outside final +/- tolerance, where final is the value
+# at stop. Zero if it never leaves the band. Only samples with
+# start <= t <= stop count.
+proc measure::settling_time {times values start stop tolerance} {
+    set start [require_number "start" $start]
+    set stop [require_number "stop" $stop]
+    set tolerance [require_number "tolerance" $tolerance]
+    if {$tolerance <= 0} {
+        error "measure: tolerance must be positive, got $tolerance"
+    }
+    if {$stop <= $start} {
+        error "measure: stop ($stop) must be after start ($start)"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    set window {}
+    foreach time $times value $values {
+        set time [require_number "time" $time]
+        set value [require_number "value" $value]
+        if {$time >= $start && $time <= $stop} {
+            lappend window $time $value
+        }
+    }
+    if {[llength $window] < 4} {
+        error "measure: fewer than two samples between $start and $stop s"
+    }
+    if {[lindex $window end-1] < $stop - 1e-9 * abs($stop)} {
+        error "measure: the record ends at [lindex $window end-1] s, before $stop s"
+    }
+    set final [lindex $window end]
+    set last_outside {}
+    foreach {time value} $window {
+        if {abs($value - $final) > $tolerance} {
+            set last_outside $time
+        }
+    }
+    if {$last_outside eq ""} {
+        return 0.0
+    }
+    return [expr {$last_outside - $start}]
+}
+
+# Largest distance from the value at stop over start <= t <= stop.
+proc measure::peak_from_final {times values start stop} {
+    set start [require_number "start" $start]
+    set stop [require_number "stop" $stop]
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    set window {}
+    foreach time $times value $values {
+        if {[require_number "time" $time] >= $start && $time <= $stop} {
+            lappend window [require_number "value" $value]
+        }
+    }
+    if {[llength $window] < 2} {
+        error "measure: fewer than two samples between $start and $stop s"
+    }
+    set final [lindex $window end]
+    return [worst max [lmap value $window {expr {abs($value - $final)}}]]
+}
+
 #======================================================================
 # Harmonic distortion
 #======================================================================
@@ -540,6 +604,73 @@ proc measure::corner {frequencies response f_ref} {
 }
 
 #======================================================================
+# Model parameters
+#======================================================================
+
+# White density and flicker density at 1 Hz, both in V^2/Hz, of a noise
+# spectrum in V/rtHz, fitted as white + flicker/f by least squares on the
+# relative error.
+proc measure::flicker_fit {frequencies densities} {
+    require_frequencies $frequencies $densities
+    set a11 0.0
+    set a12 0.0
+    set a22 0.0
+    set b1 0.0
+    set b2 0.0
+    foreach frequency $frequencies density $densities {
+        set density [require_number "a noise density" $density]
+        if {$density <= 0} {
+            error "measure: noise density must be positive, got $density"
+        }
+        set power [expr {$density ** 2}]
+        set weight [expr {1.0 / $power ** 2}]
+        set x [expr {1.0 / $frequency}]
+        set a11 [expr {$a11 + $weight}]
+        set a12 [expr {$a12 + $weight * $x}]
+        set a22 [expr {$a22 + $weight * $x * $x}]
+        set b1 [expr {$b1 + $weight * $power}]
+        set b2 [expr {$b2 + $weight * $power * $x}]
+    }
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    if {$determinant <= 1e-12 * $a11 * $a22} {
+        error "measure: the spectrum's frequencies are too close to separate white and 1/f noise"
+    }
+    set white [expr {($b1 * $a22 - $b2 * $a12) / $determinant}]
+    set flicker [expr {($a11 * $b2 - $a12 * $b1) / $determinant}]
+    if {$white <= 0 || $flicker <= 0} {
+        error "measure: the spectrum does not fit white plus 1/f noise\
+            (white $white, flicker $flicker)"
+    }
+    return [list $white $flicker]
+}
+
+# Gain-bandwidth product of an open-loop response: the frequency where
+# the magnitude first falls through a linear gain level, interpolated
+# on log scales, times that level.
+proc measure::gain_bandwidth {frequencies response level} {
+    require_frequencies $frequencies $response
+    set level [require_number "level" $level]
+    if {$level <= 1.0} {
+        error "measure: gain level must be above 1, got $level"
+    }
+    set previous_f {}
+    foreach frequency $frequencies value $response {
+        set gain [magnitude $value]
+        if {$gain <= $level} {
+            if {$previous_f eq ""} {
+                error "measure: the response starts at or below the gain level $level"
+            }
+            set fraction [expr {log($previous_gain / $level) / log($previous_gain / $gain)}]
+            set crossing [expr {$previous_f * pow($frequency / $previous_f, $fraction)}]
+            return [expr {$crossing * $level}]
+        }
+        set previous_f $frequency
+        set previous_gain $gain
+    }
+    error "measure: the response never falls to the gain level $level"
+}
+
+#======================================================================
 # Loop gain and phase margin
 #======================================================================
 
@@ -680,6 +811,21 @@ proc measure::run_folder {script given} {
         error "$script: no folder given and SIGNOFF_DIR is not set"
     }
     return $::env(SIGNOFF_DIR)
+}
+
+# Every value that a run's output prints as "name = number", in order.
+# Anything but exactly count such lines fails, as does a value that is
+# not a finite number.
+proc measure::printed {output name count} {
+    set pattern "^[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$"
+    set values {}
+    foreach {line value} [regexp -all -inline -line $pattern $output] {
+        lappend values [require_number $name $value]
+    }
+    if {[llength $values] != $count} {
+        error "measure: expected $count '$name = number' lines, found [llength $values]"
+    }
+    return $values
 }
 
 proc measure::print {name value} {

@@ -551,6 +551,157 @@ test run-folder-missing {no folder and no SIGNOFF_DIR fails} -body {
 } -returnCodes error -result {bench.tcl: no folder given and SIGNOFF_DIR is not set}
 
 #======================================================================
+# Model parameters
+#======================================================================
+
+# Densities in V/rtHz of white + flicker/f (both V^2/Hz).
+proc flicker_spectrum {white flicker frequencies} {
+    set densities {}
+    foreach frequency $frequencies {
+        lappend densities [expr {sqrt($white + $flicker / $frequency)}]
+    }
+    return $densities
+}
+
+# Open loop a0 / (1 + jf/pole) as {real imaginary} pairs.
+proc one_pole {a0 pole frequencies} {
+    return [pole_loop $a0 [list $pole] $frequencies]
+}
+
+test fit-known {white and flicker of a known spectrum} -body {
+    set frequencies [log_grid 100 4000 20]
+    measure::flicker_fit $frequencies [flicker_spectrum 1.6e-15 1.3e-12 $frequencies]
+} -match near -result {1.6e-15 1e-18 1.3e-12 1e-15}
+
+test fit-white-dominant {a small flicker part is kept apart from a large white one} -body {
+    set frequencies [log_grid 100 4000 20]
+    measure::flicker_fit $frequencies [flicker_spectrum 4e-14 4.8e-13 $frequencies]
+} -match near -result {4e-14 4e-17 4.8e-13 5e-16}
+
+test fit-order {the fit does not depend on the order of the two parts' sizes} -body {
+    set frequencies [log_grid 100 4000 20]
+    set first [measure::flicker_fit $frequencies [flicker_spectrum 1e-15 1e-11 $frequencies]]
+    set second [measure::flicker_fit $frequencies [flicker_spectrum 1e-13 1e-13 $frequencies]]
+    list {*}$first {*}$second
+} -match near -result {1e-15 1e-18 1e-11 1e-14 1e-13 1e-16 1e-13 1e-16}
+
+test fit-rising {a rising spectrum does not fit and fails} -body {
+    set frequencies [log_grid 100 4000 20]
+    set densities {}
+    foreach frequency $frequencies {
+        lappend densities [expr {1e-9 * sqrt($frequency)}]
+    }
+    measure::flicker_fit $frequencies $densities
+} -returnCodes error -match glob -result {*does not fit white plus 1/f*}
+
+test fit-negative {a zero or negative density fails} -body {
+    measure::flicker_fit {100 1000 4000} {1e-7 0 1e-8}
+} -returnCodes error -match glob -result {*must be positive*}
+
+test fit-garbled {a non-numeric density fails} -body {
+    measure::flicker_fit {100 1000 4000} {1e-7 nan 1e-8}
+} -returnCodes error -match glob -result {*finite number*}
+
+test printed-values {values printed under a name are read in order} -body {
+    measure::printed "x = 1\ntrim_code = 13\nmodel_trim_code = 7\ntrim_code = 2.5E+01\n" trim_code 2
+} -result {13.0 25.0}
+
+test printed-count {a count that differs from the lines printed fails} -body {
+    measure::printed "trim_code = 13\n" trim_code 2
+} -returnCodes error -match glob -result {*expected 2 'trim_code = number' lines, found 1}
+
+test printed-missing {a name never printed fails} -body {
+    measure::printed "other = 1\n" r1_low_ohm 1
+} -returnCodes error -match glob -result {*found 0}
+
+test printed-garbled {a value that is not a number fails} -body {
+    measure::printed "r1_low_ohm = nan\n" r1_low_ohm 1
+} -returnCodes error -match glob -result {*finite number*}
+
+# Exponential settling from 0.1 towards 0 with tau = 1 ms, sampled every
+# 10 us: it enters a 1 mV band at tau x ln(100) = 4.605 ms.
+proc decay {amplitude tau step samples {start 0.0}} {
+    set times {}
+    set values {}
+    for {set index 0} {$index < $samples} {incr index} {
+        set time [expr {$start + $index * $step}]
+        lappend times $time
+        lappend values [expr {$amplitude * exp(-($time - $start) / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test settling-known {an exponential enters its band at tau ln(amplitude/band)} -body {
+    lassign [decay 0.1 1e-3 1e-5 2001] times values
+    measure::settling_time $times $values 0 0.02 1e-3
+} -match near -result {4.605e-3 2e-5}
+
+test settling-sign {a negative step settles in the same time} -body {
+    lassign [decay -0.1 1e-3 1e-5 2001] times values
+    measure::settling_time $times $values 0 0.02 1e-3
+} -match near -result {4.605e-3 2e-5}
+
+test settling-start {time counts from the event, not from the record's start} -body {
+    lassign [decay 0.1 1e-3 1e-5 2001 5e-3] times values
+    measure::settling_time [linsert $times 0 0.0] [linsert $values 0 0.0] 5e-3 0.025 1e-3
+} -match near -result {4.605e-3 2e-5}
+
+test settling-factor {a tau twice as long takes twice the time} -body {
+    lassign [decay 0.1 2e-3 1e-5 4001] times values
+    measure::settling_time $times $values 0 0.04 1e-3
+} -match near -result {9.21e-3 2e-5}
+
+test settling-never-leaves {a value inside its band gives zero} -body {
+    measure::settling_time {0 1 2 3} {0.5 0.5001 0.4999 0.5} 0 3 1e-3
+} -result 0.0
+
+test settling-short-record {a record that ends before stop fails} -body {
+    measure::settling_time {0 1 2} {1 0.5 0.2} 0 5 1e-3
+} -returnCodes error -match glob -result {*ends at 2*}
+
+test settling-garbled {a value that is not a number fails} -body {
+    measure::settling_time {0 1 2 3} {1 nan 0.2 0.1} 0 3 1e-3
+} -returnCodes error -match glob -result {*finite number*}
+
+test settling-bad-band {a zero tolerance fails} -body {
+    measure::settling_time {0 1 2 3} {1 0.5 0.2 0.1} 0 3 0
+} -returnCodes error -match glob -result {*tolerance must be positive*}
+
+test peak-final-known {largest distance from the final value, either sign} -body {
+    list [measure::peak_from_final {0 1 2 3 4} {0 -0.3 0.2 0.1 0.1} 0 4] \
+        [measure::peak_from_final {0 1 2 3 4} {0 0.3 -0.2 0.1 0.1} 0 4]
+} -match near -result {0.4 1e-12 0.3 1e-12}
+
+test peak-final-window {samples outside the window do not count} -body {
+    measure::peak_from_final {0 1 2 3 4} {5 0.3 0.2 0.1 0.1} 1 4
+} -match near -result {0.2 1e-12}
+
+test peak-final-garbled {a value that is not a number fails} -body {
+    measure::peak_from_final {0 1 2} {0 nan 1} 0 2
+} -returnCodes error -match glob -result {*finite number*}
+
+test gbw-one-pole {a one-pole open loop gives a0 times its pole} -body {
+    set frequencies [log_grid 0.1 1e7 20]
+    measure::gain_bandwidth $frequencies [one_pole 2e4 60.0 $frequencies] 30
+} -match near -result {1.2e6 2e3}
+
+test gbw-real-magnitudes {a real response reads as magnitudes} -body {
+    measure::gain_bandwidth {1e3 1e4 1e5} {1000 100 10} 30
+} -match near -result {1e6 1}
+
+test gbw-below-level {a response that starts below the level fails} -body {
+    measure::gain_bandwidth {1e3 1e4 1e5} {20 10 1} 30
+} -returnCodes error -match glob -result {*starts at or below*}
+
+test gbw-never-falls {a response that never falls to the level fails} -body {
+    measure::gain_bandwidth {1e3 1e4 1e5} {1000 900 800} 30
+} -returnCodes error -match glob -result {*never falls*}
+
+test gbw-unit-level {a level of 1 or less fails} -body {
+    measure::gain_bandwidth {1e3 1e4 1e5} {1000 100 10} 1
+} -returnCodes error -match glob -result {*above 1*}
+
+#======================================================================
 # Command line
 #======================================================================
 
