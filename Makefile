@@ -11,6 +11,7 @@ include model/model.mk
 include layout/layout.mk
 include runs/runs.mk
 include runs/drift.mk
+include runs/ramp.mk
 
 .PHONY: all sim flow plots test unit signoff pending clean
 

@@ -13,12 +13,6 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 set benches [file dirname [file normalize [info script]]]
 set root [file dirname $benches]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)]} {
-        error "calibration.tcl: $name is not set, run it through signoff"
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
 source [file join $root scripts deck.tcl]
 
 cd $folder

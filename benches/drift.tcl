@@ -86,12 +86,11 @@ if {[file normalize $::argv0] ne [file normalize [info script]]} {
 #======================================================================
 set benches [file dirname [file normalize [info script]]]
 set root [file dirname $benches]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_OTHER_TEMP} {
+foreach name {SIGNOFF_TEMP SIGNOFF_OTHER_TEMP} {
     if {![info exists env($name)]} {
         error "drift.tcl: $name is not set, run it through signoff at a corner with other_temp"
     }
 }
-set folder [file normalize $env(SIGNOFF_DIR)]
 source [file join $root scripts deck.tcl]
 
 cd $folder

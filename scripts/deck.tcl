@@ -1,10 +1,16 @@
 #======================================================================
 # deck.tcl    deck assembly and runs for command benches
 #======================================================================
-# Sourced by a command bench once it has set root, benches and folder
-# and checked SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+# Sourced by a command bench once it has set root and benches. The run
+# folder comes from SIGNOFF_DIR.
 
 set program [file tail $::argv0]
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        error "$program: $name is not set, run it through signoff"
+    }
+}
+set folder [file normalize $env(SIGNOFF_DIR)]
 
 # Links a file named in sim_args into the run folder under a lower-case
 # name, because ngspice lowers the case of that path.

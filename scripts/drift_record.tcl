@@ -94,24 +94,30 @@ proc drift_record::partner {corners corner} {
 # probe_ratio, and a list a setting of trim_err, other_err and drift.
 proc drift_record::case_figures {folder} {
     variable settings
-    set figures [statistics::read_figures [file join $folder command.log]]
     set counts [dict create cal_code 1 probe_ratio 1 trim_err_pct [llength $settings] \
         other_err_pct [llength $settings] drift_pct [llength $settings]]
+    return [counted_figures drift_record $folder command.log $counts]
+}
+
+# Figures of one run from its log, each printed exactly as often as counts
+# gives, with cal_code a trim code
+proc drift_record::counted_figures {program folder log counts} {
+    set printed [statistics::read_figures [file join $folder $log]]
     set result [dict create]
     dict for {name count} $counts {
-        if {![dict exists $figures $name]} {
-            error "drift_record: $folder printed no $name"
+        if {![dict exists $printed $name]} {
+            error "$program: $folder printed no $name"
         }
-        set values [dict get $figures $name]
+        set values [dict get $printed $name]
         if {[llength $values] != $count} {
-            error "drift_record: $folder printed $name [llength $values] times, not $count"
+            error "$program: $folder printed $name [llength $values] times, not $count"
         }
         statistics::require_numbers "$name in $folder" $values
         dict set result $name $values
     }
     set code [dict get $result cal_code]
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
-        error "drift_record: $folder printed cal_code $code, not a code from 0 to 31"
+        error "$program: $folder printed cal_code $code, not a code from 0 to 31"
     }
     return $result
 }
@@ -311,22 +317,8 @@ proc drift_record::record {root config target run} {
 
 proc drift_record::main {arguments} {
     set usage "usage: drift_record.tcl --config FILE --target TEXT ?--root DIR? RUN"
-    set options [dict create --config "" --target "" --root [pwd]]
-    set runs {}
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        if {[dict exists $options $word]} {
-            if {[llength $arguments] == 0} {
-                error $usage
-            }
-            set arguments [lassign $arguments value]
-            dict set options $word $value
-        } elseif {[string match -* $word]} {
-            error $usage
-        } else {
-            lappend runs $word
-        }
-    }
+    lassign [statistics::parse_options $arguments \
+        [dict create --config "" --target "" --root [pwd]] $usage] options runs
     if {[dict get $options --config] eq "" || [dict get $options --target] eq ""
             || [llength $runs] != 1} {
         error $usage

@@ -265,8 +265,9 @@ proc measure::peak_below {frequencies values f_max} {
     return [worst max $magnitudes]
 }
 
-# Largest excursion from the mean over the samples with start <= t < stop.
-proc measure::peak_deviation {times values start stop} {
+# Time and value pairs of the samples with start <= t < stop, or with
+# start <= t <= stop where the window includes its end.
+proc measure::window {times values start stop {includes_end 0}} {
     set start [require_number "start" $start]
     set stop [require_number "stop" $stop]
     if {[llength $times] != [llength $values]} {
@@ -274,12 +275,23 @@ proc measure::peak_deviation {times values start stop} {
     }
     set window {}
     foreach time $times value $values {
-        if {[require_number "time" $time] >= $start && $time < $stop} {
-            lappend window [require_number "value" $value]
+        set time [require_number "time" $time]
+        set value [require_number "value" $value]
+        if {$time >= $start && ($time < $stop || ($includes_end && $time == $stop))} {
+            lappend window $time $value
         }
     }
-    if {[llength $window] < 2} {
+    if {[llength $window] < 4} {
         error "measure: fewer than two samples between $start and $stop s"
+    }
+    return $window
+}
+
+# Largest excursion from the mean over the samples with start <= t < stop.
+proc measure::peak_deviation {times values start stop} {
+    set window {}
+    foreach {time value} [window $times $values $start $stop] {
+        lappend window $value
     }
     set mean [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]
     return [worst max [lmap value $window {expr {abs($value - $mean)}}]]
@@ -290,29 +302,11 @@ proc measure::peak_deviation {times values start stop} {
 # at stop. Zero if it never leaves the band. Only samples with
 # start <= t <= stop count.
 proc measure::settling_time {times values start stop tolerance} {
-    set start [require_number "start" $start]
-    set stop [require_number "stop" $stop]
     set tolerance [require_number "tolerance" $tolerance]
     if {$tolerance <= 0} {
         error "measure: tolerance must be positive, got $tolerance"
     }
-    if {$stop <= $start} {
-        error "measure: stop ($stop) must be after start ($start)"
-    }
-    if {[llength $times] != [llength $values]} {
-        error "measure: [llength $times] times but [llength $values] values"
-    }
-    set window {}
-    foreach time $times value $values {
-        set time [require_number "time" $time]
-        set value [require_number "value" $value]
-        if {$time >= $start && $time <= $stop} {
-            lappend window $time $value
-        }
-    }
-    if {[llength $window] < 4} {
-        error "measure: fewer than two samples between $start and $stop s"
-    }
+    set window [window $times $values $start $stop 1]
     if {[lindex $window end-1] < $stop - 1e-9 * abs($stop)} {
         error "measure: the record ends at [lindex $window end-1] s, before $stop s"
     }
@@ -331,22 +325,13 @@ proc measure::settling_time {times values start stop tolerance} {
 
 # Largest distance from the value at stop over start <= t <= stop.
 proc measure::peak_from_final {times values start stop} {
-    set start [require_number "start" $start]
-    set stop [require_number "stop" $stop]
-    if {[llength $times] != [llength $values]} {
-        error "measure: [llength $times] times but [llength $values] values"
-    }
-    set window {}
-    foreach time $times value $values {
-        if {[require_number "time" $time] >= $start && $time <= $stop} {
-            lappend window [require_number "value" $value]
-        }
-    }
-    if {[llength $window] < 2} {
-        error "measure: fewer than two samples between $start and $stop s"
-    }
+    set window [window $times $values $start $stop 1]
     set final [lindex $window end]
-    return [worst max [lmap value $window {expr {abs($value - $final)}}]]
+    set distances {}
+    foreach {time value} $window {
+        lappend distances [expr {abs($value - $final)}]
+    }
+    return [worst max $distances]
 }
 
 #======================================================================

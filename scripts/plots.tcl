@@ -34,32 +34,37 @@ proc plots::read_text {path} {
     return $text
 }
 
-# Gain in dB against frequency at each of the 16 codes
-proc plots::responses {spec corner} {
+# One curve a code from the records PREFIX_0 to PREFIX_15 of a bench:
+# frequency against the vector's value as the command turns it.
+proc plots::code_records {spec bench corner prefix name convert} {
     set curves {}
     for {set code 0} {$code < 16} {incr code} {
-        set table [measure::read_wrdata [record $spec ac $corner ac_$code]]
+        set table [measure::read_wrdata [record $spec $bench $corner ${prefix}_$code]]
         set points {}
-        foreach frequency [measure::scale $table] value [measure::vector $table response] {
-            lappend points $frequency [measure::decibel [measure::magnitude $value]]
+        foreach frequency [measure::scale $table] value [measure::vector $table $name] {
+            lappend points $frequency [{*}$convert $value]
         }
         lappend curves $points
     }
     return $curves
 }
 
+proc plots::gain_db {value} {
+    return [measure::decibel [measure::magnitude $value]]
+}
+
+proc plots::nanovolts {value} {
+    return [expr {1e9 * [measure::require_number density $value]}]
+}
+
+# Gain in dB against frequency at each of the 16 codes
+proc plots::responses {spec corner} {
+    return [code_records $spec ac $corner ac response plots::gain_db]
+}
+
 # Input noise density in nV/rtHz against frequency at each of the 16 codes
 proc plots::noise_densities {spec corner} {
-    set curves {}
-    for {set code 0} {$code < 16} {incr code} {
-        set table [measure::read_wrdata [record $spec noise $corner noise_$code]]
-        set points {}
-        foreach frequency [measure::scale $table] value [measure::vector $table inoise_spectrum] {
-            lappend points $frequency [expr {1e9 * [measure::require_number density $value]}]
-        }
-        lappend curves $points
-    }
-    return $curves
+    return [code_records $spec noise $corner noise inoise_spectrum plots::nanovolts]
 }
 
 # Corner errors in % before and after the trim at the 250 Hz, 1 kHz and

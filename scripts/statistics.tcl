@@ -856,15 +856,12 @@ proc statistics::crossings_record {root config target runs} {
 # Command line
 #======================================================================
 
-proc statistics::main {arguments} {
-    set usage "usage: statistics.tcl mismatch|crossings --config FILE --target TEXT ?--corner NAME? ?--root DIR? RUN..."
-    set mode [lindex $arguments 0]
-    if {$mode ni {mismatch crossings}} {
-        error $usage
-    }
-    set options [dict create --config "" --target "" --corner tt --root [pwd]]
-    set runs {}
-    set arguments [lrange $arguments 1 end]
+# Options with a value each, given their defaults, and the words left
+# over, as {options words}. An unknown option or one without its value
+# fails with the usage.
+proc statistics::parse_options {arguments defaults usage} {
+    set options $defaults
+    set words {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {[dict exists $options $word]} {
@@ -876,9 +873,20 @@ proc statistics::main {arguments} {
         } elseif {[string match -* $word]} {
             error $usage
         } else {
-            lappend runs $word
+            lappend words $word
         }
     }
+    return [list $options $words]
+}
+
+proc statistics::main {arguments} {
+    set usage "usage: statistics.tcl mismatch|crossings --config FILE --target TEXT ?--corner NAME? ?--root DIR? RUN..."
+    set mode [lindex $arguments 0]
+    if {$mode ni {mismatch crossings}} {
+        error $usage
+    }
+    lassign [parse_options [lrange $arguments 1 end] \
+        [dict create --config "" --target "" --corner tt --root [pwd]] $usage] options runs
     if {[dict get $options --config] eq "" || [dict get $options --target] eq ""
             || [llength $runs] == 0 || ($mode eq "mismatch" && [llength $runs] != 1)} {
         error $usage
