@@ -22,6 +22,7 @@ nmodel inp vcm out vcm preamp_model
 cload out 0 5p
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
