@@ -15,7 +15,12 @@ loads and junction areas of the cells, from ``signoff run signoff/euramp.toml`` 
 section 4 come from the present circuit, whose DDA is simulated as its extracted layout
 (capacitance only) with the other blocks as schematics: ``signoff run signoff/euramp.toml``
 inside ``.ci/run`` on a clean clone on 2026-12-23 (commit ed7ed49), and the records of
-``make mismatch`` and ``make crossings`` of the same day (doc/runs/).
+``make mismatch`` and ``make crossings`` of the same day. In those runs the calibration bench
+still simulated the schematic DDA (finding 20). The results in section 5 and the updated cells of
+findings 6, 7, 14 and 15 come from the complete macro of this release, whose calibration bench
+simulates the extracted DDA too: ``signoff run signoff/euramp.toml`` inside ``.ci/run`` on a
+clean clone on 2026-12-23, and the records of ``make mismatch``, ``make crossings``, ``make
+drift`` and ``make ramp`` made on the same sources (doc/runs/).
 
 2. Findings of the first review
 -------------------------------
@@ -76,14 +81,19 @@ covers it.
      - A successive-approximation search truncates, so the quantisation error is 0 to +1 LSB.
      - medium
      - Half an LSB folded into tau_rep's target, so the result rounds.
-     - The sar bench is not built yet and stands in the pending list. The calibration bench
-       ends within -2.35 to -0.50 % of the target at all four corners (finding 2).
+     - sar bench: 1110 searches around a behavioural replica and comparator, targets from 2.95
+       LSB below the trim range to 2.95 LSB above it in 0.1 LSB steps, comparator offsets of 0
+       and +/-6.6 mV. Every search ends at the rounded code (row logic_bench, 0 failures).
    * - 7
      - The trim holds after calibration while res_high_po and the loop-gain term drift with
        temperature, 8.4 % from -20 C to 85 C.
      - medium
      - C1 keeps its code until a new search ends, and the datasheet states the drift.
-     - The drift make target is not built yet and stands in the pending list.
+     - make drift (doc/runs/drift.txt): trimmed at -20 C and measured at 85 C, and the reverse,
+       at tt and both process ends. The corner moves by 5.1 to 5.9 points over 105 K, less than
+       the 8.4 % estimated, and the worst error is -6.13 % (ss, trimmed cold, 4 kHz code). A
+       new search at the measuring temperature gives -1.02 to 1.81 %. The datasheet states the
+       drift and recalibration by reset.
    * - 8
      - Tail headroom at ss_cold with VCM at VDD/3 was 0.11 to 0.14 V.
      - low
@@ -175,16 +185,18 @@ below gives each case with its failing case, its severity, the fix and the run t
        kickback is common-mode. The offset bench is a project row (comparator_offset, 3 sigma
        within 6.6 mV).
      - make mismatch: offset 0.23 mV mean, 1.31 mV sigma, -3.70 to 4.17 mV at 3 sigma. Every
-       sample trims to code 13, corner error within -0.10 to 1.26 % at 3 sigma at the three
-       codes. Rows corner_3sigma_250hz, _1000hz and _4000hz on the 8 CI samples: -0.03 to 1.23 %.
+       sample trims to code 13, corner error within -0.20 to 1.16 % at 3 sigma at the three
+       codes, extracted DDA (on the schematic DDA -0.10 to 1.26 %). Rows corner_3sigma_250hz,
+       _1000hz and _4000hz on the 8 CI samples: -0.15 to 1.13 %.
    * - 15
      - The search's result was not centred: -2.35, -2.33, -1.61 and -1.06 % at tt, ss_cold,
        ss_hot and ff_hot.
      - medium
      - Threshold divider at 121/181 (the bottom string ends in six units in parallel), which
        puts the rounding point 0.02 LSB from centre on average over the corners.
-     - calibration at the four corners: codes 13, 29, 5 and 3, each the best code, with corner
-       errors from -1.42 % (ss_hot) to 1.01 % (tt) (row corner).
+     - calibration at the four corners, extracted DDA: codes 13, 29, 5 and 3, with corner
+       errors from -1.55 % (ss_hot) to 0.93 % (tt) (row corner). On the schematic DDA the same
+       codes gave -1.42 to 1.01 %.
    * - 16
      - Tails' V_SD 0.110 V at ss_cold against 0.27 V in the headroom budget. Supply rejection at
        the top code fell to 31.7 dB at ss_cold. Low-threshold pairs gave the tails 0.60 V but
@@ -222,11 +234,66 @@ below gives each case with its failing case, its severity, the fix and the run t
      - stability on the extracted DDA: 66.6 deg or more at the four corners (row phase_margin),
        66.8 deg or more at the crossings.
 
-5. Open points
+5. Cases of the review of the complete macro
+--------------------------------------------
+
+The model, the logic's benches and its flow were added, and the benches were read again against
+the netlists that signoff hands them. The table below gives each case with its failing case, its
+severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 20
+     - The calibration bench named only the replica in ``cell``. signoff hands a command bench
+       the netlist of its listed cells alone, so every other leaf, the DDA among them, came
+       from the schematics in cells/. The corner, corner_mismatch, corner_3sigma and cal_time
+       rows were not on the extracted DDA, although the records said so.
+     - medium
+     - The bench lists every leaf, so its netlist holds the extracted DDA and only the levels
+       above come from cells/ (doc/notes, drift-extracted-dda).
+     - calibration at the four corners: -1.55 to 0.93 % (row corner), codes unchanged.
+   * - 21
+     - With RST_N low from time zero and CLK held low, the logic's flops never saw a falling
+       edge in Icarus, because d_cosim sets its inputs before any process runs. Every output
+       stayed unknown, TRIM read 00000 in the whole circuit and the amplifier ran at the wrong
+       corner with no clock.
+     - high
+     - The reset reaches the flops through an always_comb assignment, which runs once at time zero,
+       so the flops clear on the level as they do in silicon. Synthesis keeps a wire.
+     - sar reset test: 825 unknown output samples before the change, none after (row
+       logic_reset). noclock at every corner: TRIM 10000 and CAL_DONE low (rows noclock_trim and
+       noclock_done).
+   * - 22
+     - The model scales the DDA's noise with the bias by one power law through one unit and 16
+       units. Exploratory runs of the DDA alone at 2, 4, 8 and 12 units (ff_hot, doc/notes,
+       model-bias-scaling) gave a 1/f density with its minimum near 12 units, which the law
+       overstates by 22 % at 8 units.
+     - low
+     - None. The model's error stays within the row's 10 % at every code and corner.
+     - model at the four corners: -1.81 to 5.20 %, the largest at the middle codes at ff_hot
+       (row model_noise).
+   * - 23
+     - The comparison is ratiometric only while VDD holds still. A search that runs while the
+       supply still settles can end away from the right code.
+     - medium
+     - The datasheet tells the integrator to release RST_N only once VDD has settled.
+     - make ramp (doc/runs/ramp.txt, calibration chain as schematics): VDD 10 % low at release
+       and rising linearly to CAL_DONE, or 5 % low and settling with 0.2 ms, at tt, ss_cold and
+       ff_hot. No code changed, but the linear ramp moved the result by -0.14 to -0.44 LSB and
+       left ss_cold's last decision on a tie.
+
+6. Open points
 --------------
 
-The sar bench (finding 6) and the drift target (finding 7) are not built yet and stand in the
-pending list. The logic returns TRIM to 10000 while a reset pulse is asserted and until the new
-search ends, so C1 does not yet keep its code through a recalibration as finding 7 assumes.
-Holding it needs a power-on reset that the macro's port list does not have, and this point is in
-the pending list too.
+The logic returns TRIM to 10000 while a reset pulse is asserted and until the new search ends,
+so C1 does not keep its code through a recalibration as finding 7 assumes. Holding it needs a
+power-on reset that the macro's port list does not have, and this point is in the pending list.
+The stretch row noise_stretch is missed (4.18 uVrms at ff_hot) and stands in the pending list as
+well.

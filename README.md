@@ -7,10 +7,11 @@ R2 and the amplifier bias together, so the integrated input noise stays at 6 uVr
 the supply current falls with the bandwidth. At reset release a 5-bit successive-approximation
 search trims C1 against a replica RC, so the -3 dB corner lands within 6 % of its target.
 
-In this release the DDA core is drawn (layout/dda.tcl) and every row simulates its extraction,
-capacitance only. The other blocks are transistor schematics with estimated wire loads, and the
-trim logic is SystemVerilog. The Verilog-A model, the logic's own bench and its flow are still to
-come (section 5).
+In this release the DDA core is drawn (layout/dda.tcl) and every transistor row simulates its
+extraction, capacitance only. The other blocks are transistor schematics with estimated wire
+loads, and the trim logic is SystemVerilog with its own Icarus benches and a routed OpenROAD
+flow. A Verilog-A model (model/euramp.va) covers the amplifier at any code and meets the
+transistors' noise within 10 %. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -49,12 +50,12 @@ lists them.
 
 ## 2. Results
 
-Every figure in the table below comes from one run of `signoff run signoff/euramp.toml` inside
-`.ci/run` on a clean clone on 2026-12-23 (commit ed7ed49). The DDA is its extracted layout
-(capacitance only) and every other block is its schematic with estimated wire loads and junction
-areas (signoff's status words "on the schematic" cover such a mixed netlist). Each row gives the
-worst value over the four corners (tt, ss_cold, ss_hot, ff_hot), or over eight mismatch samples at
-tt, and where it was found.
+Every figure in the table below comes from `signoff run signoff/euramp.toml` inside `.ci/run` on a
+clean clone of this release (2026-12-23). The DDA is its extracted layout (capacitance only) and
+every other block is its schematic with estimated wire loads and junction areas (signoff's status
+words "on the schematic" cover such a mixed netlist). Each row gives the worst value over the four
+corners (tt, ss_cold, ss_hot, ff_hot), or over eight mismatch samples at tt, and where it was
+found. The last line of that run is SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -70,19 +71,29 @@ tt, and where it was found.
 | vcm_zout (project row) | 3000 Ohm or less | 1268 Ohm | ss_hot | stability |
 | idd_top | 40 uA or less | 32.1 uA | tt | idd |
 | idd_low | 20 % or less | 9.4 % | ff_hot | idd |
-| corner | -6 to 6 % | -1.42 % | ss_hot | calibration |
-| corner_mismatch | -6 to 6 % | 1.07 % | tt, sample 5 | calibration |
-| corner_3sigma_250hz, _1000hz, _4000hz (project rows) | -6 to 6 % | -0.03 to 1.23 % | tt, 8 samples | calibration |
-| corner_untrimmed (printed) | none | -31.6 to 31.1 % | ff_hot, ss_cold | calibration |
+| corner | -6 to 6 % | -1.55 % | ss_hot | calibration |
+| corner_mismatch | -6 to 6 % | 1.00 % | tt, sample 5 | calibration |
+| corner_3sigma_250hz, _1000hz, _4000hz (project rows) | -6 to 6 % | -0.15 to 1.13 % | tt, 8 samples | calibration |
+| corner_untrimmed (printed) | none | -31.6 to 30.9 % | ff_hot, ss_cold | calibration |
 | cal_time | 1.5 ms or less | 0.535 ms | every corner | calibration |
 | comparator_offset (project row) | -6.6 to 6.6 mV | -3.52 to 4.14 mV | tt, 8 samples | strongarm |
 | main_tt | 19.5 to 20.5 dB | 19.97 dB | tt | top |
 | main | 19.5 to 20.5 dB | 19.95 dB | ff_hot | top |
 | corner_path (project row) | -3.27 to -2.76 dB | -3.10 dB | ss_hot | top |
-| model_noise, logic_bench, logic_reset, flow rows | | not built | | |
+| noclock_trim, noclock_done (project rows) | 10000 and low | 10000 and low | every corner | noclock |
+| model_noise | -10 to 10 % | 5.20 % | ff_hot | model |
+| logic_bench | 0 | 0 failures | one run, RTL | sar |
+| logic_reset | 0 | 0 unknown outputs | one run, RTL | sar |
+| flow_violations | 0 | 0 | routed trim_sar | flow |
+| flow_setup | 0 ns or more | 9.981 ns | fast Liberty | flow |
+| flow_hold | 0 ns or more | 0.113 ns | fast Liberty | flow |
+| settle_down, settle_up (printed) | none | 1.89 ms and 0.088 ms | ff_hot, ss_hot | settle |
 
 A project row with a statistic holds mean plus and minus three standard deviations of the eight
-samples, and the table gives that span.
+samples, and the table gives that span. The model row compares the Verilog-A model, with its
+parameters from block runs at the same corner, against the transistors' integrated noise at
+every code. The datasheet gives minimum, typical and maximum of every row over the corners, the
+30-sample mismatch spread of `make mismatch`, and the figures that no row limits.
 
 The drawn core has a configuration of its own, `signoff/dda.toml` (kind analog, corners tt,
 ss_cold and ff_hot). The same CI run ended it SIGNOFF PASS: zero DRC errors in the kit's KLayout
@@ -93,53 +104,40 @@ against 65 nV/rtHz, the amplifier's share of the noise budget. The picture below
 
 ![DDA core layout](doc/figures/dda_layout.png)
 
-The same run printed the figures below at the four corners, which no row judges (extracted DDA).
+@CI_TIME@
 
-| Figure | Value | Bench |
-|---|---|---|
-| Trim code found by the search | 13 (tt), 29 (ss_cold), 5 (ss_hot), 3 (ff_hot) | calibration, top |
-| Corner error with the ideal trim, every code | -1.64 to 0.91 % | ac |
-| Output offset, OUT against VCM, every code | -16.4 mV (ff_hot, top code) to -0.2 mV (ss_cold, code 0) | ac |
-| Supply rejection at 217 Hz, OUT against VDD, lowest and top code | 51.2 to 51.5 dB and 57.9 to 68.0 dB | ac |
-| Supply rejection at 1 kHz, lowest and top code | 46.5 to 47.1 dB and 55.8 to 60.0 dB | ac |
-| Tails' V_SD at the top code | 0.178 V (ss_cold) to 0.683 V (ff_hot) | ac |
-| Pairs' V_SD at the top code | 0.428 V (ss_hot) to 0.692 V (ss_cold) | ac |
-| Stage-2 load's V_SD at the top code | 1.22 V (ss_cold) to 1.50 V (ff_hot) | ac |
-| VCM output impedance up to 4 kHz, top code | 683 to 1268 Ohm | stability |
-| VCM peak swing at 10 mVrms, 1 kHz | 0.11 to 0.12 mV | thd |
-| VCM peak swing with both tones of the top bench | 0.40 to 0.47 mV | top |
+Four targets outside CI judge mismatch, the corner crossings, the trim's drift and a search on a
+moving supply, and write generated records in doc/runs/ (2026-12-23, commit f283225, which holds
+the same circuits and benches as this release). Their figures are in the datasheet.
 
-The whole CI run (`.ci/run` on a clean clone, 8 cores) took 7 min 46 s, of which `make test` took
-464 s.
+- `make mismatch` runs 30 fixed-seed samples at tt of every bench with a row, extracted DDA.
+  Every row holds at mean plus and minus 3 sigma: gain 19.66 to 20.22 dB, noise 4.06 uVrms or
+  less, phase margin 66.8 deg or more, corner error -0.20 to 1.16 %, StrongARM offset -3.70 to
+  4.17 mV, whole-circuit gain 19.73 to 20.22 dB, model against transistors -4.85 to 5.19 %. THD
+  spreads far from normally (mean -73.5 dBc, sigma 7.4 dB), and its worst sample is -60.4 dBc.
+- `make crossings` runs the block benches and the ac, stability, thd, calibration and strongarm
+  benches at ff, 85 C, 1.62 V, res and cap high; at ff, -20 C, 1.62 V, res and cap low; and at ss,
+  -20 C, 1.62 V, res and cap high, extracted DDA. Every row held at all three: phase margin
+  66.8 deg or more, VCM output impedance 1321 Ohm or less, tails' V_SD 0.178 V or more, corner
+  error -1.09 to 1.60 %, THD -68.6 dBc or less.
+- `make drift` trims at -20 C and measures the corners at 85 C, and the reverse, at tt and at
+  both process ends, extracted DDA. The corner moves by 5.1 to 5.9 points over the 105 K, and the
+  worst error is -6.13 % (ss, 1.62 V, trimmed at -20 C, 4 kHz code, measured at 85 C). A new
+  search at the measuring temperature gives -1.02 to 1.81 %.
+- `make ramp` runs the search with VDD still rising through it (10 % low at reset release and
+  linear to CAL_DONE, or 5 % low and settling with 0.2 ms) at tt, ss_cold and ff_hot, on the
+  calibration chain's schematics. No code changed, but the linear ramp moved the result by up to
+  -0.44 LSB and left one decision on a tie.
 
-Two make targets outside CI judge mismatch and the corner crossings, and write generated records
-(doc/runs/mismatch.txt and doc/runs/crossings.txt, extracted DDA, 2026-12-23). `make mismatch`
-runs 30 fixed-seed samples at tt of the ac, thd, calibration and strongarm benches. The table
-below gives its mean and mean plus and minus three standard deviations at the worst code.
-
-| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Limits |
-|---|---|---|---|---|---|
-| Gain, lowest over the codes | 19.93 dB | 0.090 dB | 19.66 dB | 20.21 dB | 19.5 to 20.5 dB |
-| Gain, highest over the codes | 19.96 dB | 0.087 dB | 19.69 dB | 20.22 dB | 19.5 to 20.5 dB |
-| Corner error, 250 Hz code | 1.02 % | 0.079 % | 0.79 % | 1.26 % | -6 to 6 % |
-| Corner error, 1 kHz code | 0.50 % | 0.071 % | 0.29 % | 0.72 % | -6 to 6 % |
-| Corner error, 4 kHz code | 0.12 % | 0.075 % | -0.10 % | 0.35 % | -6 to 6 % |
-| StrongARM offset | 0.23 mV | 1.31 mV | -3.70 mV | 4.17 mV | -6.6 to 6.6 mV |
-| THD | -73.5 dBc | 7.4 dB | | -51.2 dBc | -50 dBc or less |
-
-`make crossings` runs the block benches (benches/blocks/) and the ac, stability, thd, calibration
-and strongarm benches once at ff, 85 C, 1.62 V, res and cap high; at ff, -20 C, 1.62 V, res and cap
-low; and at ss, -20 C, 1.62 V, res and cap high. Every row held at all three: phase margin 66.8 deg
-or more, VCM output impedance 1321 Ohm or less, tails' V_SD 0.178 V or more, corner error -0.95
-to 1.69 %, THD -68.6 dBc or less.
-
-Three faults are planted, each as a patch on a copy of the project, and all three were caught in
+Five faults are planted, each as a patch on a copy of the project, and all five were caught in
 the same CI run. The table below lists them.
 
 | Patch | Slip | Check that catches it |
 |---|---|---|
 | tests/faults/r2_leg_units.patch | R2 legs of 8 unit resistors instead of 9 | gain (ac) |
 | tests/faults/trim_bit_order.patch | TRIM[4:0] wired to c1trim in reverse bit order | corner_path (top) |
+| tests/faults/idac_leg_bit.patch | The switch of idac leg 15 driven by bt0 instead of bt14 | model_noise (model) |
+| tests/faults/sar_cmp_polarity.patch | Comparator polarity read inverted in trim_sar | logic_bench (sar) |
 | tests/faults/pair2_well_on_s1.patch | Pair 2's n-well tied to pair 1's source in the layout | lvs (signoff/dda.toml) |
 
 The top bench stops CLK after 80 cycles, once the search has ended, so that its tone window is
@@ -165,9 +163,10 @@ The macro's ports are listed below.
 ## 4. Use
 
 Two commands set up and run everything on a fresh machine of the project's kind. The first builds
-the logic and the DDA's layout and runs the whole-circuit bench at tt, from the supply ramp through calibration to the
-amplified tones, and prints its figures. The second builds everything from source, runs the
-project's own tests and runs `signoff run` on each configuration in `signoff/`.
+the logic, the model and the DDA's layout and runs the whole-circuit bench at tt, from the supply
+ramp through calibration to the amplified tones, and prints its figures. The second builds
+everything from source, runs the project's own tests and runs `signoff run` on each configuration
+in `signoff/`.
 
 ```
 make sim
@@ -175,40 +174,42 @@ make test
 ```
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with
-XSPICE d_cosim, Icarus Verilog 13, Yosys with `read_slang`, Magic, Netgen, KLayout, tclsh 8.6 and
-make, with the sky130A kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module
-(`$PYTHON_EXE`). `.ci/run` installs the Debian packages that it calls and runs `make test`
-with an empty home folder.
+XSPICE d_cosim, OpenVAF, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with the
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, gnuplot, tclsh 8.6 and make,
+with the sky130A kit under `$PDK_ROOT`. The layout picture needs KLayout's Python module
+(`$PYTHON_EXE`). `.ci/run` installs the Debian packages that it calls (gnuplot-nox among them)
+and runs `make test` with an empty home folder.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`,
 which `make test` prints.
 
-Four more targets serve design work outside CI. The table below lists them.
+More targets serve design work outside CI. The table below lists them.
 
 | Target | Does |
 |---|---|
 | make layout | Draws the DDA core with Magic into build/layout/dda.gds |
 | make layout-picture | Renders doc/figures/dda_layout.png from that layout |
+| make model | Compiles model/euramp.va with OpenVAF into build/model/euramp.osdi |
+| make flow | Runs the flow bench (trim_sar through the stock OpenROAD flow) alone |
+| make plots | Draws the datasheet's plots in doc/figures from the records of the last signoff run |
 | make mismatch | 30 mismatch samples at tt (SAMPLES and JOBS may be set), record in doc/runs/mismatch.txt |
 | make crossings | Shortest benches at the three corner crossings, record in doc/runs/crossings.txt |
+| make drift | Trim at one temperature end and corners at the other, six corners, record in doc/runs/drift.txt |
+| make ramp | The trim search with the supply settled and with it still moving, record in doc/runs/ramp.txt |
 
 ## 5. Open items
 
-Every part and figure that is not met or not built yet stands in `signoff/pending`, a row each.
-The list below names them.
+Every figure that is not met stands in `signoff/pending`, a row each. The list below names them.
 
-- The Verilog-A model, its bench and the model row (model_noise).
-- The trim logic's self-checking bench and reset test in Icarus (logic_bench, logic_reset).
-- The OpenROAD flow of the trim logic (flow_violations, flow_setup, flow_hold).
-- The drift make target, which trims at one end of the temperature range and measures at the other.
-- Two planted faults: one that moves a figure of the model and one in the logic.
+- The stretch row noise_stretch is missed (4.18 uVrms at ff_hot against 4 uVrms, extracted DDA).
+  It gates nothing.
 - A reset pulse returns TRIM to 10000 until the new search ends. Holding C1's code through a
   recalibration needs a power-on reset, which the port list does not have.
-- The stretch row noise_stretch is missed (4.18 uVrms at ff_hot, extracted DDA).
 
 The systematic output offset grows with the bias to -16.4 mV at the top code (ff_hot). It follows
 the mirror's I x R_s, which no fixed stage-2 size cancels at every code, and no row judges it.
+The datasheet's last section lists what else the sign-off does not cover.
 
 ## 6. Repository
 
@@ -217,9 +218,11 @@ the mirror's I x R_s, which no fixed stage-2 size cancels at every code, and no 
 | cells | One SPICE subcircuit a block |
 | layout | Magic Tcl script of the DDA core, its make rules and the picture script |
 | rtl | Trim search logic and its make rules |
-| benches | ngspice testbenches and the Tcl scripts that read their records |
-| scripts | measure.tcl, the project's measurements (THD, tone level, noise integration, -3 dB corner, loop gain and phase margin), and statistics.tcl, the records of the mismatch and crossing runs |
+| model | Verilog-A model of the preamplifier and its make rules |
+| flow | Configuration, constraints and scripts of the stock OpenROAD flow for trim_sar |
+| benches | ngspice testbenches, the Icarus testbenches of the logic (benches/sar) and the Tcl scripts that run them or read their records |
+| scripts | measure.tcl, the project's measurements (THD, tone level, noise integration, -3 dB corner, loop gain and phase margin, noise fit, gain-bandwidth, settling), deck.tcl, the deck assembly of the command benches, statistics.tcl and the record generators of the runs outside CI, and plots.tcl, the datasheet's plots |
 | signoff | Sign-off configurations (euramp, dda), the locked limits' copy and the pending list |
-| runs | Configuration and make rules of the mismatch and crossing runs |
+| runs | Configurations and make rules of the runs outside CI |
 | tests | Tests of the measurements, their cases and the planted faults |
-| doc | Design review, notes on design failures, run records and figures |
+| doc | Datasheet, design review, notes on design failures, run records and figures |
