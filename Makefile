@@ -32,7 +32,7 @@ plots:
 # project tests, then sign-off of every configuration
 test: rtl rtl-synth unit signoff
 
-unit:
+unit: rtl model layout
 	$(TCLSH) tests/run.tcl
 
 signoff: rtl model layout pending
