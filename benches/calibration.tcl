@@ -20,12 +20,7 @@ cd $folder
 #======================================================================
 # Trim search
 #======================================================================
-set output [simulate search cal_chain.sp]
-set codes [regexp -all -inline -line {^cal_code = (\d+)\s*$} $output]
-if {[llength $codes] != 2} {
-    error "calibration.tcl: the search printed no single cal_code"
-}
-set code [lindex $codes 1]
+set code [searched_code [simulate search cal_chain.sp]]
 
 #======================================================================
 # Corners after and before the trim
@@ -35,9 +30,7 @@ simulate corners calibration.sp [list ".param cal_code=$code"]
 foreach {record figure} {trimmed corner_err_pct untrimmed untrimmed_err_pct} {
     foreach setting {0 3 15} {
         set target [expr {250.0 * ($setting + 1)}]
-        set response [measure::read_wrdata [file join $folder ${record}_$setting]]
-        lassign [measure::corner [measure::scale $response] \
-            [measure::vector $response response] [expr {$target / 10.0}]] gain corner
+        set corner [setting_corner $record $setting]
         set error [expr {100.0 * ($corner / $target - 1.0)}]
         measure::print ${record}_corner_hz $corner
         measure::print $figure $error

@@ -120,11 +120,7 @@ set probe {
 #======================================================================
 set output [simulate search cal_chain.sp]
 drift::require_temperature search $output $own_temp
-set codes [regexp -all -inline -line {^cal_code = (\d+)\s*$} $output]
-if {[llength $codes] != 2} {
-    error "drift.tcl: the search printed no single cal_code"
-}
-set code [lindex $codes 1]
+set code [searched_code $output]
 
 #======================================================================
 # Corners at both temperatures
@@ -135,24 +131,17 @@ proc corners_at {name header temperature} {
     set output [simulate $name calibration.sp \
         [list ".param cal_code=$::code" {*}$::probe] $header]
     drift::require_temperature $name $output $temperature
-    set probes [regexp -all -inline -line {^probe_ohm = (\S+)\s*$} $output]
-    if {[llength $probes] != 2} {
-        error "drift.tcl: $name printed no single probe_ohm"
-    }
+    set probe_ohm [lindex [measure::printed $output probe_ohm 1] 0]
 
     set corners {}
     foreach setting {0 3 15} {
-        set target [expr {250.0 * ($setting + 1)}]
-        set response [measure::read_wrdata [file join $::folder trimmed_$setting]]
-        lassign [measure::corner [measure::scale $response] \
-            [measure::vector $response response] [expr {$target / 10.0}]] gain corner
-        lappend corners $corner
+        lappend corners [setting_corner trimmed $setting]
         foreach record {trimmed untrimmed} {
             file rename -force [file join $::folder ${record}_$setting] \
                 [file join $::folder ${name}_${record}_$setting]
         }
     }
-    return [list [lindex $probes 1] $corners]
+    return [list $probe_ohm $corners]
 }
 
 lassign [corners_at corners {} $own_temp] own_probe own_corners

@@ -137,3 +137,26 @@ proc simulate {name deck {extra {}} {header ""}} {
     }
     return $output
 }
+
+#======================================================================
+# Calibration records
+#======================================================================
+
+# Trim code of a cal_chain.sp run, which must print exactly one
+proc searched_code {output} {
+    set codes [regexp -all -inline -line {^cal_code = (\d+)\s*$} $output]
+    if {[llength $codes] != 2} {
+        error "$::program: the search printed no single cal_code"
+    }
+    return [lindex $codes 1]
+}
+
+# Corner in Hz of setting's record from calibration.sp (trimmed or
+# untrimmed), read against its passband at a tenth of the target
+proc setting_corner {record setting} {
+    set target [expr {250.0 * ($setting + 1)}]
+    set response [measure::read_wrdata [file join $::folder ${record}_$setting]]
+    lassign [measure::corner [measure::scale $response] \
+        [measure::vector $response response] [expr {$target / 10.0}]] gain corner
+    return $corner
+}
