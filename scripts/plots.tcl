@@ -122,15 +122,15 @@ proc plots::draw {work png script caption} {
     }
 }
 
-proc plots::code_curves {data title ylabel logy} {
+# Script of one curve a code against frequency, with the axis settings
+# given in more
+proc plots::code_curves {data title ylabel more} {
     set script [list \
         "set title '$title'" \
         "set logscale x" \
         "set xlabel 'Frequency (Hz)'" \
-        "set ylabel '$ylabel'"]
-    if {$logy} {
-        lappend script "set logscale y"
-    }
+        "set ylabel '$ylabel'" \
+        {*}$more]
     set terms {}
     for {set code 0} {$code < 16} {incr code} {
         lappend terms "'$data' index $code using 1:2 with lines title 'k = $code'"
@@ -152,16 +152,16 @@ proc plots::main {spec figures {work build/plots}} {
     # closed-loop response at every code
     set data [file join $work response.dat]
     write_curves $data [responses $spec tt]
-    set script [code_curves $data "Closed-loop response, OUT against VCM, tt" "Gain (dB)" 0]
-    set script [linsert $script end-1 "set xrange \[10:1e5\]" "set yrange \[-10:25\]"]
-    draw $work [file join $figures response.png] $script $caption
+    draw $work [file join $figures response.png] [code_curves $data \
+        "Closed-loop response, OUT against VCM, tt" "Gain (dB)" \
+        {{set xrange [10:1e5]} {set yrange [-10:25]}}] $caption
 
     # input noise density at every code
     set data [file join $work noise.dat]
     write_curves $data [noise_densities $spec tt]
-    set script [code_curves $data "Input-referred noise density, tt" "Noise (nV/rtHz)" 1]
-    set script [linsert $script end-1 "set xrange \[100:1e5\]"]
-    draw $work [file join $figures noise.png] $script $caption
+    draw $work [file join $figures noise.png] [code_curves $data \
+        "Input-referred noise density, tt" "Noise (nV/rtHz)" \
+        {{set logscale y} {set xrange [100:1e5]}}] $caption
 
     # corner error before and after the trim
     set lines {}
