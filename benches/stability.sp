@@ -23,7 +23,15 @@ xcode B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 bt0 bt1 bt2 bt3 bt4 bt5 
 xbias iref vbp bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bb0 bb1 bb2
 + bb3 bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 idac
 
-xamp inp vcm fb vcm amp vbp vdd 0 dda
+xamp inp vcm fb vcm amp sx sy vbp vdd 0 dda
+xrsx rsx 0 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bb0 bb1 bb2 bb3
++ bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 rdac units=1
+xrsy rsy 0 bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bb0 bb1 bb2 bb3
++ bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 rdac units=1
+xrpx rsx 0 0 sky130_fd_pr__res_high_po w=0.35 l=4290
+xrpy rsy 0 0 sky130_fd_pr__res_high_po w=0.35 l=4290
+xrfx sx  rsx 0 sky130_fd_pr__res_high_po w=0.35 l=3.4
+xrfy sy  rsy 0 sky130_fd_pr__res_high_po w=0.35 l=3.4
 xr2 out fb bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bb0 bb1 bb2 bb3
 + bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 rdac units=9
 xr1 fb vcm bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bb0 bb1 bb2 bb3

@@ -48,8 +48,8 @@ xnm15  d15   IREF  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 p
 xns15  VBP   bt14  d15   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias diode, two units of the DDA's mirror pfet
-xpd1   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit pfet, I_b/2 each
-xpd2   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpd1   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ unit pfet, I_b/2 each
+xpd2   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire loads
 cwr    IREF  VSS   30f   $ gate line along the 17 nfets

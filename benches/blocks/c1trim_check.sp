@@ -29,9 +29,9 @@ xdt4 dt4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_2
 * Each plate is driven through 100 Ohm and every admittance is taken
 * against the plate's own voltage. A plate's own load is the current
 * into it less the current that leaves through the other plate.
-vout sout 0 {vdd/4} ac 1
+vout sout 0 {7*vdd/15} ac 1
 rout sout out 100
-vfb  sfb  0 {vdd/4} ac 0
+vfb  sfb  0 {7*vdd/15} ac 0
 rfb  sfb  fb  100
 xdut out fb t0 t1 t2 t3 t4 vdd 0 c1trim
 
