@@ -784,6 +784,138 @@ proc measure::phase_margin {frequencies loop_gain} {
 }
 
 #======================================================================
+# Spread, input range and noise efficiency
+#======================================================================
+
+# Highest minus lowest of a list.
+proc measure::span {values} {
+    return [expr {[worst max $values] - [worst min $values]}]
+}
+
+# The value farthest from zero, with its sign. The first of equal
+# magnitudes wins.
+proc measure::extreme {values} {
+    if {[llength $values] == 0} {
+        error "measure: extreme of an empty list"
+    }
+    set result {}
+    foreach value $values {
+        set value [require_number "a value to compare" $value]
+        if {$result eq "" || abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# THD in dBc of each window {start stop} of one record that steps its
+# tone level, taken over the last whole periods of the window. Both ends
+# are moved back by a millionth of the window, so that a sample time
+# read from a file a rounding step off an end still falls on its side.
+proc measure::thd_windows {times values f0 windows {harmonics 9}} {
+    if {[llength $windows] == 0} {
+        error "measure: no windows to take THD from"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    set results {}
+    foreach pair $windows {
+        if {[llength $pair] != 2} {
+            error "measure: a window is {start stop}, got '$pair'"
+        }
+        lassign $pair start stop
+        set start [require_number "start" $start]
+        set stop [require_number "stop" $stop]
+        if {$stop <= $start} {
+            error "measure: window $start..$stop s does not run forward"
+        }
+        set margin [expr {1e-6 * ($stop - $start)}]
+        set window_times {}
+        set window_values {}
+        foreach time $times value $values {
+            set time [require_number "time" $time]
+            if {$time >= $start - $margin && $time < $stop - $margin} {
+                lappend window_times $time
+                lappend window_values [require_number "value" $value]
+            }
+        }
+        if {[llength $window_times] < 3} {
+            error "measure: fewer than three samples between $start and $stop s"
+        }
+        lappend results [thd $window_times $window_values $f0 $harmonics]
+    }
+    return $results
+}
+
+# Largest level whose THD is at the limit or better, with every lower
+# level passing as well. Levels must rise. Where every level passes, the
+# highest is returned, which understates the range. Where the lowest
+# fails, the range lies below the sweep and there is no figure.
+proc measure::input_range {levels thds limit} {
+    set limit [require_number "THD limit" $limit]
+    if {[llength $levels] == 0} {
+        error "measure: no levels"
+    }
+    if {[llength $levels] != [llength $thds]} {
+        error "measure: [llength $levels] levels but [llength $thds] THD values"
+    }
+    set previous {}
+    foreach level $levels {
+        set level [require_number "a level" $level]
+        if {$level <= 0 || ($previous ne "" && $level <= $previous)} {
+            error "measure: levels must be positive and rising ($level after $previous)"
+        }
+        set previous $level
+    }
+    set range {}
+    foreach level $levels distortion $thds {
+        if {[require_number "a THD value" $distortion] > $limit} {
+            break
+        }
+        set range $level
+    }
+    if {$range eq ""} {
+        error "measure: the lowest level [lindex $levels 0] already misses            $limit dBc, so the range lies below the sweep"
+    }
+    return [expr {double($range)}]
+}
+
+# Ratio in dB of a largest rms signal to an rms noise.
+proc measure::dynamic_range {signal noise} {
+    set signal [require_number "signal" $signal]
+    set noise [require_number "noise" $noise]
+    if {$signal <= 0 || $noise <= 0} {
+        error "measure: signal and noise must be positive, got $signal and $noise"
+    }
+    return [expr {20.0 * log10($signal / $noise)}]
+}
+
+# Noise efficiency factor of an amplifier with input noise v_ni (Vrms)
+# over bandwidth (Hz), drawing current (A) at temperature (C):
+#     NEF = v_ni sqrt(2 I / (pi U_T 4kT BW)),  U_T = kT/q
+# (Steyaert and Sansen, IEEE JSSC 22(6), 1987).
+proc measure::nef {noise current bandwidth temperature} {
+    foreach {label value} [list noise $noise current $current \
+            bandwidth $bandwidth temperature $temperature] {
+        set $label [require_number $label $value]
+    }
+    if {$noise <= 0 || $current <= 0 || $bandwidth <= 0} {
+        error "measure: noise, current and bandwidth must be positive"
+    }
+    set kelvin [expr {$temperature + 273.15}]
+    if {$kelvin <= 0} {
+        error "measure: temperature $temperature C is below absolute zero"
+    }
+    set boltzmann 1.380649e-23
+    set charge 1.602176634e-19
+    set thermal_voltage [expr {$boltzmann * $kelvin / $charge}]
+    variable pi
+    return [expr {$noise * sqrt(2.0 * $current
+        / ($pi * $thermal_voltage * 4.0 * $boltzmann * $kelvin * $bandwidth))}]
+}
+
+#======================================================================
 # Command line
 #======================================================================
 

@@ -702,6 +702,227 @@ test gbw-unit-level {a level of 1 or less fails} -body {
 } -returnCodes error -match glob -result {*above 1*}
 
 #======================================================================
+# Spread, input range and noise efficiency
+#======================================================================
+
+test span-known {highest minus lowest} -body {
+    measure::span {-1.5 3 2 -0.5}
+} -result 4.5
+
+test span-order {the order of the values does not matter} -body {
+    list [measure::span {3 -1.5}] [measure::span {-1.5 3}]
+} -result {4.5 4.5}
+
+test span-empty {an empty list fails} -body {
+    measure::span {}
+} -returnCodes error -match glob -result {*empty list}
+
+test span-garbled {a value that is not a number fails} -body {
+    measure::span {1 x2 3}
+} -returnCodes error -match glob -result {*finite number*}
+
+test extreme-sign {the largest magnitude keeps its sign, in both orders} -body {
+    list [measure::extreme {3 -5 4}] [measure::extreme {-5 3 4}] \
+        [measure::extreme {-3 5 4}] [measure::extreme {5 -3 4}]
+} -result {-5.0 -5.0 5.0 5.0}
+
+test extreme-empty {an empty list fails} -body {
+    measure::extreme {}
+} -returnCodes error -match glob -result {*empty list}
+
+test extreme-garbled {a value that is not a number fails} -body {
+    measure::extreme {1 nan}
+} -returnCodes error -match glob -result {*finite number*}
+
+# A sine of amplitude a clipped at +/-c = a sin(phi) has only odd
+# harmonics, n = 3, 5, ... of amplitude
+#     b_n = 4/pi (a/2 (sin((n-1)phi)/(n-1) - sin((n+1)phi)/(n+1)) + c cos(n phi)/n)
+# and a fundamental b_1 = 2a/pi (phi + sin(phi) cos(phi)).
+proc clipped_harmonic {amplitude phi n} {
+    set pi [expr {acos(-1.0)}]
+    set clip [expr {$amplitude * sin($phi)}]
+    if {$n == 1} {
+        return [expr {2.0 * $amplitude / $pi * ($phi + sin($phi) * cos($phi))}]
+    }
+    if {$n % 2 == 0} {
+        return 0.0
+    }
+    return [expr {4.0 / $pi * ($amplitude / 2.0 * (sin(($n - 1) * $phi) / ($n - 1)
+        - sin(($n + 1) * $phi) / ($n + 1)) + $clip * cos($n * $phi) / $n)}]
+}
+
+proc clipped_thd {amplitude phi} {
+    set harmonic_power 0.0
+    for {set n 2} {$n <= 9} {incr n} {
+        set harmonic_power [expr {$harmonic_power + [clipped_harmonic $amplitude $phi $n] ** 2}]
+    }
+    return [expr {10.0 * log10($harmonic_power / [clipped_harmonic $amplitude $phi 1] ** 2)}]
+}
+
+# 1 kHz sine on 1 us steps with an offset, clipped at +/-clip about it,
+# its amplitude changed to each of amplitudes every 2 ms.
+proc clipped_sweep {amplitudes clip} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    set index 0
+    foreach amplitude $amplitudes {
+        for {set sample 0} {$sample < 2000} {incr sample} {
+            set time [expr {1e-6 * $index}]
+            set value [expr {$amplitude * sin(2.0 * $pi * 1000.0 * $time)}]
+            lappend times $time
+            lappend values [expr {0.4 + max(-$clip, min($clip, $value))}]
+            incr index
+        }
+    }
+    return [list $times $values]
+}
+
+test clipped-reference {with nothing clipped the closed form is the sine itself} -body {
+    set phi [expr {acos(-1.0) / 2.0}]
+    list [clipped_harmonic 0.7 $phi 1] [clipped_harmonic 0.7 $phi 3] [clipped_harmonic 0.7 $phi 5]
+} -match near -result {0.7 1e-12 0.0 1e-12 0.0 1e-12}
+
+test thd-windows-clipped {each window's THD meets the clipped sine's closed form} -body {
+    set clip 0.5
+    lassign [clipped_sweep {0.4 0.55 0.7} $clip] times values
+    set measured [measure::thd_windows $times $values 1000.0 {{1e-3 2e-3} {3e-3 4e-3} {5e-3 6e-3}}]
+    set expected {}
+    foreach amplitude {0.55 0.7} {
+        lappend expected [clipped_thd $amplitude [expr {asin($clip / $amplitude)}]]
+    }
+    list [expr {[lindex $measured 0] < -100.0}] \
+        [expr {abs([lindex $measured 1] - [lindex $expected 0]) < 0.05}] \
+        [expr {abs([lindex $measured 2] - [lindex $expected 1]) < 0.05}] \
+        [expr {[lindex $measured 2] > [lindex $measured 1] + 6.0}]
+} -result {1 1 1 1}
+
+test thd-windows-own-samples {a window sees only its own samples} -body {
+    lassign [clipped_sweep {0.7 0.4} 0.5] times values
+    set reversed [measure::thd_windows $times $values 1000.0 {{3e-3 4e-3} {1e-3 2e-3}}]
+    expr {[lindex $reversed 0] < -100.0 && [lindex $reversed 1] > -30.0}
+} -result 1
+
+test thd-windows-none {no windows fails} -body {
+    lassign [clipped_sweep {0.4} 0.5] times values
+    measure::thd_windows $times $values 1000.0 {}
+} -returnCodes error -match glob -result {*no windows*}
+
+test thd-windows-outside {a window past the record fails} -body {
+    lassign [clipped_sweep {0.4} 0.5] times values
+    measure::thd_windows $times $values 1000.0 {{3e-3 4e-3}}
+} -returnCodes error -match glob -result {*fewer than three samples*}
+
+test thd-windows-backwards {a window that ends before it starts fails} -body {
+    lassign [clipped_sweep {0.4} 0.5] times values
+    measure::thd_windows $times $values 1000.0 {{1e-3 0.5e-3}}
+} -returnCodes error -match glob -result {*does not run forward}
+
+test thd-windows-rounded-times {times a rounding step off the window's ends keep every period} -body {
+    lassign [clipped_sweep {0.4 0.7} 0.5] times values
+    set shifted [lmap time $times {expr {$time * (1.0 + 1e-15)}}]
+    set windows {{3e-3 4e-3}}
+    expr {abs([lindex [measure::thd_windows $shifted $values 1000.0 $windows] 0]
+        - [lindex [measure::thd_windows $times $values 1000.0 $windows] 0]) < 1e-6}
+} -result 1
+
+test thd-windows-short {a window shorter than a period fails} -body {
+    lassign [clipped_sweep {0.4} 0.5] times values
+    measure::thd_windows $times $values 1000.0 {{1e-3 1.5e-3}}
+} -returnCodes error -match glob -result {*shorter than one period*}
+
+test thd-windows-garbled {a window that is not a pair fails} -body {
+    lassign [clipped_sweep {0.4} 0.5] times values
+    measure::thd_windows $times $values 1000.0 {{1e-3}}
+} -returnCodes error -match glob -result {*window is {start stop}*}
+
+test range-pass-then-fail {the last level before the first miss} -body {
+    measure::input_range {30 35 40 45 50} {-62 -55 -41 -38 -30} -40
+} -result 40.0
+
+test range-at-limit {a level exactly at the limit passes} -body {
+    measure::input_range {30 35 40} {-50 -40 -39.99} -40
+} -result 35.0
+
+test range-non-monotone {a level passing again above a miss does not count} -body {
+    list [measure::input_range {30 35 40 45} {-60 -38 -45 -50} -40] \
+        [measure::input_range {30 35 40 45} {-60 -45 -50 -38} -40]
+} -result {30.0 40.0}
+
+test range-all-pass {every level passing gives the highest} -body {
+    measure::input_range {30 40 50} {-70 -60 -50} -40
+} -result 50.0
+
+test range-lowest-fails {a sweep that misses at its lowest level fails} -body {
+    measure::input_range {30 40 50} {-35 -50 -60} -40
+} -returnCodes error -match glob -result {*range lies below the sweep}
+
+test range-not-rising {levels that do not rise fail} -body {
+    measure::input_range {30 40 35} {-60 -50 -45} -40
+} -returnCodes error -match glob -result {*positive and rising*}
+
+test range-count {unequal lists fail} -body {
+    measure::input_range {30 40 50} {-60 -50} -40
+} -returnCodes error -match glob -result {*3 levels but 2 THD values}
+
+test range-empty {no levels fail} -body {
+    measure::input_range {} {} -40
+} -returnCodes error -match glob -result {*no levels}
+
+test range-garbled {a THD that is not a number fails} -body {
+    measure::input_range {30 40} {-60 nan} -40
+} -returnCodes error -match glob -result {*finite number*}
+
+test dynamic-range-known {50 mVrms over 5 uVrms is 80 dB} -body {
+    list [measure::dynamic_range 50e-3 5e-6] [measure::dynamic_range 50e-3 10e-6]
+} -match near -result {80.0 1e-9 73.9794 1e-4}
+
+test dynamic-range-zero-noise {zero noise fails} -body {
+    measure::dynamic_range 50e-3 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test dynamic-range-garbled {a signal that is not a number fails} -body {
+    measure::dynamic_range x 5e-6
+} -returnCodes error -match glob -result {*finite number*}
+
+# A differential pair in weak inversion with thermal noise alone has
+# NEF = sqrt(2)/kappa, 2.02 at kappa = 0.7 (Wattanapanitch, Fee and
+# Sarpeshkar, IEEE Trans. Biomedical Circuits and Systems 1(2), 2007).
+# Each device carries I/2 with gm = kappa I / (2 U_T), and the pair's
+# input density 8 q U_T^2 / (kappa^2 I) spreads over pi/2 BW.
+proc pair_noise {current bandwidth celsius kappa} {
+    set thermal_voltage [expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+    set density [expr {8.0 * 1.602176634e-19 * $thermal_voltage ** 2 / ($kappa ** 2 * $current)}]
+    return [expr {sqrt($density * acos(-1.0) / 2.0 * $bandwidth)}]
+}
+
+test nef-pair-limit {a weak-inversion pair gives sqrt(2)/kappa at 27 C and 85 C} -body {
+    list [measure::nef [pair_noise 1e-6 1e4 27 0.7] 1e-6 1e4 27] \
+        [measure::nef [pair_noise 32e-6 4000 85 0.5] 32e-6 4000 85]
+} -match near -result {2.020305 1e-6 2.828427 1e-6}
+
+test nef-scaling {NEF follows noise and the root of current} -body {
+    set base [measure::nef 4e-6 32e-6 4000 27]
+    list [expr {[measure::nef 8e-6 32e-6 4000 27] / $base}] \
+        [expr {[measure::nef 4e-6 128e-6 4000 27] / $base}] \
+        [expr {[measure::nef 4e-6 32e-6 16000 27] / $base}]
+} -match near -result {2.0 1e-9 2.0 1e-9 0.5 1e-9}
+
+# 4 uVrms, 32 uA and 4 kHz at 27 C: 4e-6 x sqrt(6.4e-5 / (pi x 0.025865
+# x 1.6576e-20 x 4000)) = 13.786.
+test nef-known {a top code of the first release's size} -body {
+    measure::nef 4e-6 32e-6 4000 27
+} -match near -result {13.786 0.002}
+
+test nef-zero-current {zero current fails} -body {
+    measure::nef 4e-6 0 4000 27
+} -returnCodes error -match glob -result {*must be positive*}
+
+test nef-garbled {a temperature that is not a number fails} -body {
+    measure::nef 4e-6 32e-6 4000 {}
+} -returnCodes error -match glob -result {*finite number*}
+
+#======================================================================
 # Command line
 #======================================================================
 
