@@ -3,7 +3,8 @@
 # closed_loop.tcl    gain, corner and noise figures per code
 #======================================================================
 # Usage: tclsh benches/closed_loop.tcl ac|noise [FOLDER]
-# Reads ac_K and noise_K (K = 0..15) written by closed_loop.sp.
+# Reads ac_K and noise_K (K = 0..15) written by closed_loop.sp, and the
+# offsets and supply currents that it printed in run.log.
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
@@ -11,6 +12,19 @@ lassign $argv mode folder
 set folder [measure::run_folder closed_loop.tcl $folder]
 if {$mode ni {ac noise}} {
     error "usage: closed_loop.tcl ac|noise ?FOLDER?"
+}
+
+# Offsets and supply currents of every code, as the deck printed them
+set channel [open [file join $folder run.log] r]
+set output [read $channel]
+close $channel
+set offsets [measure::printed $output out_offset_mv 16]
+set currents [measure::printed $output supply_ua 16]
+if {$mode eq "noise"} {
+    if {![info exists ::env(SIGNOFF_TEMP)]} {
+        error "closed_loop.tcl: SIGNOFF_TEMP is not set, so NEF has no temperature"
+    }
+    set temperature [measure::require_number SIGNOFF_TEMP $::env(SIGNOFF_TEMP)]
 }
 
 set gains {}
@@ -32,6 +46,15 @@ for {set code 0} {$code < 16} {incr code} {
         set rms [measure::noise_rms [measure::scale $noise] \
             [measure::vector $noise inoise_spectrum] 100.0 $corner]
         measure::print in_uvrms [expr {1e6 * $rms}]
+
+        # NEF with the code's own current and corner
+        set nef [measure::nef $rms [expr {1e-6 * [lindex $currents $code]}] \
+            $corner $temperature]
+        if {$code == 0} {
+            measure::print nef_low $nef
+        } elseif {$code == 15} {
+            measure::print nef_top $nef
+        }
     }
 }
 
@@ -40,4 +63,7 @@ for {set code 0} {$code < 16} {incr code} {
 if {$mode eq "ac"} {
     measure::print gain_min_db [measure::worst min $gains]
     measure::print gain_max_db [measure::worst max $gains]
+
+    # the signed offset of the code farthest from VCM, once a run
+    measure::print offset_worst_mv [measure::extreme $offsets]
 }
