@@ -187,7 +187,9 @@ and runs `make test` with an empty home folder.
 off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`,
 which `make test` prints.
 
-More targets serve design work outside CI. The table below lists them.
+More targets serve design work outside CI. The table below lists them. Each record is written
+to build/ first and replaces the one in doc/runs only when every simulation of its run has ended
+and the record is complete, so an interrupted run leaves the committed record alone.
 
 | Target | Does |
 |---|---|
@@ -197,7 +199,7 @@ More targets serve design work outside CI. The table below lists them.
 | make flow | Runs the flow bench (trim_sar through the stock OpenROAD flow) alone |
 | make plots | Draws the datasheet's plots in doc/figures from the records of the last signoff run |
 | make mismatch | 30 mismatch samples at tt (SAMPLES and JOBS may be set), record in doc/runs/mismatch.txt |
-| make crossings | Shortest benches at the three corner crossings, record in doc/runs/crossings.txt |
+| make crossings | Shortest benches and the block benches at the three corner crossings, record in doc/runs/crossings.txt |
 | make drift | Trim at one temperature end and corners at the other, six corners, record in doc/runs/drift.txt |
 | make ramp | The trim search with the supply settled and with it still moving, record in doc/runs/ramp.txt |
 
@@ -209,9 +211,17 @@ Every figure that is not met stands in `signoff/pending`, a row each. The list b
   It gates nothing.
 - A reset pulse returns TRIM to 10000 until the new search ends. Holding C1's code through a
   recalibration needs a power-on reset, which the port list does not have.
+- The project rows of the second signal path (EURAMP architecture, sections 10.2, 10.3 and 10.5)
+  are not met by this circuit. Their worst figures, extracted DDA, are code_span 14.07 mV (ff_hot,
+  step bench), code_step 25.59 mV (ss_hot, step bench), input_range 25 mVrms (ss_hot and ss_cold,
+  range bench), dynamic_range 75.8 dB (ss_hot, range bench), offset -16.39 mV (ff_hot, ac bench run
+  at tt, ss_hot and ff_hot) and offset_3sigma -43.37 mV (8 samples at tt, ac bench). The step and
+  range benches ran at all four corners. Each figure was
+  made by `signoff sim signoff/euramp.toml BENCH --corner CORNER --samples 0` (8 samples for
+  offset_3sigma). The rows nef_top and nef_low are printed only.
 
 The systematic output offset grows with the bias to -16.4 mV at the top code (ff_hot). It follows
-the mirror's I x R_s, which no fixed stage-2 size cancels at every code, and no row judges it.
+the mirror's I x R_s, which no fixed stage-2 size cancels at every code. The row offset judges it.
 The datasheet's last section lists what else the sign-off does not cover.
 
 ## 6. Repository
@@ -224,7 +234,7 @@ The datasheet's last section lists what else the sign-off does not cover.
 | model | Verilog-A model of the preamplifier and its make rules |
 | flow | Configuration, constraints and scripts of the stock OpenROAD flow for trim_sar |
 | benches | ngspice testbenches, the Icarus testbenches of the logic (benches/sar) and the Tcl scripts that run them or read their records |
-| scripts | measure.tcl, the project's measurements (THD, tone level, noise integration, -3 dB corner, loop gain and phase margin, noise fit, gain-bandwidth, settling), deck.tcl, the deck assembly of the command benches, statistics.tcl and the record generators of the runs outside CI, and plots.tcl, the datasheet's plots |
+| scripts | measure.tcl, the project's measurements (THD, tone level, noise integration, -3 dB corner, loop gain and phase margin, noise fit, gain-bandwidth, settling, input range, NEF), deck.tcl, the deck assembly of the command benches, statistics.tcl and the record generators of the runs outside CI, and plots.tcl, the datasheet's plots |
 | signoff | Sign-off configurations (euramp, dda), the locked limits' copy and the pending list |
 | runs | Configurations and make rules of the runs outside CI |
 | tests | Tests of the measurements, their cases and the planted faults |
