@@ -17,8 +17,11 @@ vref  vcm  0    {vdd/4}
 vsig  src  vcm  dc 0 ac 1
 rmic  src  inp  2.2k noisy=0
 
-* pair 2 takes OUT back as unity feedback
-xdut  inp  vcm  out  vcm  out  vbp  vdd  0  dda
+* pair 2 takes OUT back as unity feedback, and the top code's R_s
+* (16 legs of 2 x 715 um in parallel) degenerates the mirror
+xdut  inp  vcm  out  vcm  out  sx  sy  vbp  vdd  0  dda
+xrsx  sx   0    0    sky130_fd_pr__res_high_po w=0.35 l=89.4
+xrsy  sy   0    0    sky130_fd_pr__res_high_po w=0.35 l=89.4
 cload out  0    5p
 
 .control

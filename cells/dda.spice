@@ -2,7 +2,7 @@
 * dda.spice    two-stage differential difference amplifier
 *======================================================================
 
-.subckt dda INP INN FB VCM OUT VBP VDD VSS
+.subckt dda INP INN FB VCM OUT SX SY VBP VDD VSS
 
 *----------------------------------------------------------------------
 * tails, 4 units each from VBP (2 x I_b)
@@ -49,40 +49,39 @@ xt2l8  s2  VBP m2  VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * pair 1 (INP to y, INN to x), 4 fingers a device
 *----------------------------------------------------------------------
 * 1600 um2 a side keeps the pairs' 1/f noise near 30 nV/rtHz at 100 Hz.
-* Regular-threshold pfets: the low-threshold ones leave the pairs in triode
-* against the degenerated mirror at 85 C. l = 4 rather than 8 lowers V_GS,
-* which the tails need at -20 C. Each pair's n-well is its source.
-xp1a1 y INP s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58   $ deep weak inversion at 0.4 uA a device
-xp1a2 y INP s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp1a3 y INP s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp1a4 y INP s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp1b1 x INN s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp1b2 x INN s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp1b3 x INN s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp1b4 x INN s1 s1 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+* Low-threshold pfets, now that R_s is switched outside the DDA. l = 4
+* rather than 8 lowers V_GS, which the tails need at -20 C. Each pair's
+* n-well is its source.
+xp1a1 y INP s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58   $ deep weak inversion at 0.4 uA a device
+xp1a2 y INP s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1a3 y INP s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1a4 y INP s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1b1 x INN s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1b2 x INN s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1b3 x INN s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp1b4 x INN s1 s1 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 
 *----------------------------------------------------------------------
 * pair 2 (FB to x, VCM to y), matched to pair 1
 *----------------------------------------------------------------------
-xp2a1 x FB s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2a2 x FB s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2a3 x FB s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2a4 x FB s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2b1 y VCM s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2b2 y VCM s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2b3 y VCM s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xp2b4 y VCM s2 s2 sky130_fd_pr__pfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2a1 x FB s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2a2 x FB s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2a3 x FB s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2a4 x FB s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2b1 y VCM s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2b2 y VCM s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2b3 y VCM s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+xp2b4 y VCM s2 s2 sky130_fd_pr__pfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
 
 *----------------------------------------------------------------------
 * degenerated mirror load
 *----------------------------------------------------------------------
-* About 0.25 V across R_s at the top code cuts the mirror's 1/f noise at the
-* input by the degeneration factor. The devices stay small (80 um2) so the
-* mirror pole sits well above GBW.
-xmx x x dx VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ low Vgs leaves the pairs' drains headroom
-xmy y x dy VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xrx dx VSS VSS sky130_fd_pr__res_high_po w=0.35 l=78   $ R_s 78 kOhm, 0.25 V at 3.2 uA
-xry dy VSS VSS sky130_fd_pr__res_high_po w=0.35 l=78
+* The degeneration R_s is a switched array outside the DDA, between SX, SY
+* and VSS. About 0.25 V across it at every code cuts the mirror's 1/f noise
+* at the input by the degeneration factor. The devices stay small (80 um2)
+* so the mirror pole sits well above GBW.
+xmx x x SX VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ low Vgs leaves the pairs' drains headroom
+xmy y x SY VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 *----------------------------------------------------------------------
 * stage 2, 25 units of load (12.5 x I_b)

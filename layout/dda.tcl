@@ -2,10 +2,12 @@
 # dda.tcl    DDA core drawn from the kit's device generators
 #======================================================================
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 #----------------------------------------------------------------------
 # sizes, as in cells/dda.spice
 #----------------------------------------------------------------------
-set pair_model     pfet_01v8
+set pair_model     pfet_01v8_lvt
 set pair_w         50
 set pair_l         4
 set pair_fingers   8
@@ -16,7 +18,6 @@ set tail_units     8
 set mirror_model   nfet_01v8_lvt
 set mirror_w       20
 set mirror_l       4
-set rs_l           78
 set out_model      nfet_01v8_lvt
 set out_w          60
 set out_l          1
@@ -45,8 +46,8 @@ array set role {
     W2  {VBP  s2   m2}
     TD  {VDD  VDD  VDD}
     L   {VBP  OUT  VDD}
-    MX  {x    x    dx}
-    MY  {x    y    dy}
+    MX  {x    x    SX}
+    MY  {x    y    SY}
     ND  {VSS  VSS  VSS}
     N6  {y    OUT  VSS}
 }
@@ -56,131 +57,19 @@ foreach {name count} [list pair_fingers $pair_fingers tail_units $tail_units] {
         error "$name = $count: the common-centroid rows need a multiple of 4"
     }
 }
+if {$pair_fingers % 8 != 0} {
+    error "pair_fingers = $pair_fingers: the interdigitated rows need a multiple of 8"
+}
 if {$out_w % $out_fingers != 0} {
     error "out_w = $out_w does not split into $out_fingers fingers"
 }
-
-#----------------------------------------------------------------------
-# drawing helpers
-#----------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc mcon {x y} {
-    square li   $x $y 0.33
-    square m1   $x $y 0.33
-    square mcon $x $y 0.17
-}
-
-proc via1 {x y} {
-    square m1   $x $y 0.32
-    square m2   $x $y 0.32
-    square via1 $x $y 0.26
-}
-
-proc via2 {x y} {
-    square m2   $x $y 0.38
-    square m3   $x $y 0.5
-    square via2 $x $y 0.28
-}
-
-proc via3 {x y} {
-    square m3   $x $y 0.5
-    square m4   $x $y 0.5
-    square via3 $x $y 0.32
+if {$mirror_w % 2 != 0} {
+    error "mirror_w = $mirror_w does not split into two halves"
 }
 
 #----------------------------------------------------------------------
-# tracks
+# rows of fingers
 #----------------------------------------------------------------------
-# A track is a horizontal metal2 run on one net at one height. Every via
-# dropped on it widens it, and it is painted once all are placed.
-array set track {}
-
-proc touch {net y x} {
-    global track
-    lappend track([format "%s@%.3f" $net $y]) $x
-}
-
-proc drop {net y x} {
-    touch $net $y $x
-    via1 $x $y
-}
-
-# port label on a track, placed once the tracks are drawn
-set pins {}
-
-proc pin {net y x} {
-    global pins
-    touch $net $y $x
-    lappend pins [list $net $x $y]
-}
-
-proc draw_pins {} {
-    global pins
-    foreach item $pins {
-        lassign $item net x y
-        box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-        label $net c metal2
-        port make
-    }
-}
-
-proc draw_tracks {} {
-    global track
-    set spans {}
-    foreach key [lsort [array names track]] {
-        lassign [split $key @] net y
-        set xs [lsort -real $track($key)]
-        set x1 [expr {[lindex $xs 0] - 0.16}]
-        set x2 [expr {[lindex $xs end] + 0.16}]
-        foreach other $spans {
-            lassign $other near y_near x1_near x2_near
-            if {$near ne $net && abs($y_near - $y) < 0.6
-                    && $x1 < $x2_near + 0.3 && $x1_near < $x2 + 0.3} {
-                error "tracks $net and $near collide at y = $y"
-            }
-        }
-        lappend spans [list $net $y $x1 $x2]
-        rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    }
-}
-
-# metal3 jumper between two tracks of one net
-proc jumper {net x y1 y2} {
-    touch $net $y1 $x
-    touch $net $y2 $x
-    via2 $x $y1
-    via2 $x $y2
-    rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
-}
-
-#----------------------------------------------------------------------
-# devices
-#----------------------------------------------------------------------
-# One generator device in a cell of its own, its origin placed at (x, y).
-# A row of fingers puts its stripes l + 0.29 um apart, its gate pads
-# 0.32 um (pfet) or 0.275 um (nfet) beyond the channel, and its ring
-# 0.57 um outside the last stripe.
-proc generate {cell device params x y {orient 0}} {
-    load $cell
-    box 0 0 0 0
-    sky130::sky130_fd_pr__${device}_draw \
-        [dict merge [sky130::sky130_fd_pr__${device}_defaults] $params]
-    save $cell
-    load dda
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
-}
-
 # nets of the diffusion stripes that a row of fingers shares
 proc stripe_nets {labels} {
     global role
@@ -199,40 +88,55 @@ proc stripe_nets {labels} {
     return $nets
 }
 
-# A guard ring's side carries contacts along its whole length, so the
-# tie leaves the ring in local interconnect and takes its mcon 0.6 um to
-# one side (side -1 or 1).
+# A tie leaves the ring's metal1 sideways by 0.6 um (side -1 or 1) and
+# lands on the track of the ring's net.
 proc ring_tie {net x y side} {
     set xt [expr {$x + $side * 0.6}]
-    rect li $x [expr {$y - 0.085}] $xt [expr {$y + 0.085}]
-    mcon $xt $y
+    rect m1 $x [expr {$y - 0.115}] $xt [expr {$y + 0.115}]
     drop $net $y $xt
 }
 
-# Row of fingers with shared stripes in a guard ring tied to ring_net on
-# the sides listed in ties. Stripes and gates reach the tracks given in
-# heights (net to y). A gate leaves its finger from the pad nearer its
-# track, and a stripe whose net has no track here is left to join_rows.
-# Returns the stripes' x.
-proc fet_row {cell model w l labels x y ring_net heights {ties {-1 1}}} {
-    global role
-    set nf [llength $labels]
-    generate $cell $model [dict create w $w l $l nf $nf] $x $y
-    set pitch  [expr {$l + 0.29}]
-    set pad    [expr {$w / 2.0 + ([string match p* $model] ? 0.32 : 0.275)}]
-    set ring_x [expr {(($nf - 1) * $pitch + $l + 0.58) / 2.0 + 0.425}]
+# metal2 hop from the end of a stripe to the ring side beyond it
+proc hop {x y_stripe y_ring} {
+    via1 $x $y_stripe
+    via1 $x $y_ring
+    rect m2 [expr {$x - 0.15}] $y_stripe [expr {$x + 0.15}] $y_ring
+}
 
-    set xs {}
+# Row of fingers with shared stripes in a guard ring on ring_net, which
+# is strapped in metal1 and tied to the ring net's track on the sides
+# listed in ties. Stripes reach the tracks given in heights (net to y),
+# and on the ring sides listed in hops (1 top, -1 bottom) the ring net's
+# stripes hop onto the ring. A gate leaves its finger from the pad
+# nearer its track, in metal1 over its own channel to a track inside the
+# ring, or in metal2 across the ring to one outside. A stripe whose net
+# has no track here is left to join_rows. Returns each stripe's x and
+# net, and keeps the ring's centre lines in ring(cell).
+proc fet_row {cell model w l labels x y ring_net heights {ties {-1 1}} {hops {}}} {
+    global role ring
+    set nf [llength $labels]
+    set ring($cell) [generate dda $cell $model [dict create w $w l $l nf $nf] $x $y]
+    lassign $ring($cell) ring_x1 ring_y1 ring_x2 ring_y2
+    set pitch [expr {$l + 0.29}]
+    set pad   [expr {$w / 2.0 + ([string match p* $model] ? 0.32 : 0.275)}]
+
+    set stripes {}
     set j 0
     foreach net [stripe_nets $labels] {
         set xj [expr {$x + ($j - $nf / 2.0) * $pitch}]
-        lappend xs $xj
+        lappend stripes $xj $net
         if {[dict exists $heights $net]} {
             set ys [dict get $heights $net]
             if {abs($ys - $y) > $w / 2.0 - 0.3} {
                 error "$cell: track $net at $ys misses the stripes"
             }
             drop $net $ys $xj
+        }
+        if {$net eq $ring_net} {
+            foreach side $hops {
+                hop $xj [expr {$y + $side * ($w / 2.0 - 0.3)}] \
+                    [expr {$side > 0 ? $ring_y2 : $ring_y1}]
+            }
         }
         incr j
     }
@@ -243,26 +147,38 @@ proc fet_row {cell model w l labels x y ring_net heights {ties {-1 1}}} {
         set yg [dict get $heights $gate]
         set xg [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
         set yp [expr {$yg > $y ? $y + $pad : $y - $pad}]
-        rect m1 [expr {$xg - 0.15}] $yp [expr {$xg + 0.15}] $yg
-        drop $gate $yg $xg
+        if {$yg > $ring_y1 && $yg < $ring_y2} {
+            rect m1 [expr {$xg - 0.15}] $yp [expr {$xg + 0.15}] $yg
+            drop $gate $yg $xg
+        } else {
+            via1 $xg $yp
+            rect m2 [expr {$xg - 0.15}] $yp [expr {$xg + 0.15}] $yg
+            touch $gate $yg $xg
+        }
         incr k
     }
 
     foreach side $ties {
-        ring_tie $ring_net [expr {$x + $side * $ring_x}] [dict get $heights $ring_net] $side
+        ring_tie $ring_net [expr {$side < 0 ? $ring_x1 : $ring_x2}] \
+            [dict get $heights $ring_net] $side
     }
-    return $xs
+    strap_ring $cell $ring_net {*}$ring($cell)
+    return $stripes
 }
 
 # Joins the stripes of two rows drawn one above the other, in metal2
-# across the ring side that they share. y_top is the bottom end of the
-# upper row's stripes, y_bottom the top end of the lower row's.
-proc join_rows {xs y_top y_bottom} {
-    foreach x $xs {
+# across the ring side that they share, and ties the ring net's stripes
+# to that side. y_top is the bottom end of the upper row's stripes,
+# y_bottom the top end of the lower row's.
+proc join_rows {stripes ring_net y_top y_bottom y_ring} {
+    foreach {x net} $stripes {
         via1 $x [expr {$y_top + 0.3}]
         via1 $x [expr {$y_bottom - 0.3}]
         rect m2 [expr {$x - 0.15}] [expr {$y_top + 0.3}] \
                 [expr {$x + 0.15}] [expr {$y_bottom - 0.3}]
+        if {$net eq $ring_net} {
+            via1 $x $y_ring
+        }
     }
 }
 
@@ -271,41 +187,26 @@ proc join_rows {xs y_top y_bottom} {
 # ring in local interconnect, and the others get a via onto a track at
 # the strip's own height. The ring is tied at the height vss_y.
 proc res_row {cell l ends x y vss_y} {
+    global ring
     set nx [llength $ends]
-    generate $cell res_high_po_0p35 [dict create l $l nx $nx] $x $y 90
-    set ring_x [expr {$l / 2.0 + 2.645}]
+    set ring($cell) [generate dda $cell res_high_po_0p35 [dict create l $l nx $nx] $x $y 90]
+    lassign $ring($cell) ring_x1 ring_y1 ring_x2 ring_y2
     set i 0
     foreach pair $ends {
         set ys [expr {$y - ($i - ($nx - 1) / 2.0) * 0.83}]
         foreach net $pair side {-1 1} {
             if {$net eq "VSS"} {
                 rect li [expr {$x + $side * ($l / 2.0 + 2.0)}] [expr {$ys - 0.175}] \
-                        [expr {$x + $side * ($ring_x + 0.085)}] [expr {$ys + 0.175}]
+                        [expr {$x + $side * ($ring_x2 - $x + 0.085)}] [expr {$ys + 0.175}]
             } else {
                 drop $net $ys [expr {$x + $side * ($l / 2.0 + 1.0)}]
             }
         }
         incr i
     }
-    ring_tie VSS [expr {$x - $ring_x}] $vss_y -1
-    ring_tie VSS [expr {$x + $ring_x}] $vss_y 1
-    return $ring_x
-}
-
-# p-tap ring on the lines x1, y1, x2, y2, drawn as the generators draw
-# theirs. sky130::guard_ring itself would fill the whole inside with
-# substrate, over the n-wells of the cells below.
-proc tap_ring {x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect li  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect psc [expr {$a + 0.395}] [expr {$b - 0.085}] [expr {$c - 0.395}] [expr {$d + 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect li  [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        rect psc [expr {$a - 0.085}] [expr {$b + 0.395}] [expr {$c + 0.085}] [expr {$d - 0.395}]
-    }
+    ring_tie VSS $ring_x1 $vss_y -1
+    ring_tie VSS $ring_x2 $vss_y 1
+    strap_ring $cell VSS {*}$ring($cell)
 }
 
 # ring centre line from a row's centre, as the generators draw it
@@ -313,53 +214,74 @@ proc half_width {nf l} {
     return [expr {(($nf - 1) * ($l + 0.29) + $l + 0.58) / 2.0 + 0.425}]
 }
 
+# Metal1 bars between two horizontal ring sides, at most pitch apart.
+# The end bars keep clear of the corner contacts' metal1.
+proc bars {x1 x2 y1 y2 {pitch 6.0}} {
+    foreach x [spread [expr {$x1 + 0.6}] [expr {$x2 - 0.6}] $pitch] {
+        rect m1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    }
+}
+
 load dda
 
 #----------------------------------------------------------------------
 # input pairs
 #----------------------------------------------------------------------
-# Pair 1 sits in two n-wells tied to s1 at the ends of the row and pair 2
-# in one n-well tied to s2 between them, so every side's centroid is the
-# row's centre. Each well has a dummy finger at both ends. A device is
-# drawn as two halves, one above the other with the well tap between
+# Pair 1 sits in two n-wells tied to s1 at the ends of the block and
+# pair 2 in one n-well tied to s2 between them, so every side's centroid
+# is the block's centre. Within every row each pair is interdigitated by
+# drain-sharing finger pairs, ABBA in the outer wells and ABBA BAAB in
+# the inner one, and each well has a dummy finger at both ends. A device
+# is drawn as two halves, one above the other with the well tap between
 # them, because no p-diffusion may lie 15 um or more from an n-tap (LU.3).
 set pair_y  0.0
 set half_w  [expr {$pair_w / 2.0}]
 set row_dy  [expr {$half_w / 2.0 + 0.83}]
 set upper_y [expr {$pair_y + $row_dy}]
 set lower_y [expr {$pair_y - $row_dy}]
-set upper [dict create \
-    s1   [expr {$upper_y + 6}] \
-    s2   [expr {$upper_y + 3}] \
-    x    [expr {$upper_y - 3}] \
-    INN  [expr {$upper_y + $row_dy + 1.5}] \
-    INP  [expr {$upper_y + $row_dy + 2.5}] \
-    FB   [expr {$upper_y + $row_dy + 3.5}] \
-    VCM  [expr {$upper_y + $row_dy + 4.5}]]
-set lower [dict create \
-    y    [expr {$lower_y + 3}] \
-    s2   [expr {$lower_y - 3}] \
-    s1   [expr {$lower_y - 6}] \
-    INN  [expr {$lower_y - $row_dy - 1.5}] \
-    INP  [expr {$lower_y - $row_dy - 2.5}] \
-    FB   [expr {$lower_y - $row_dy - 3.5}] \
-    VCM  [expr {$lower_y - $row_dy - 4.5}]]
 
-set half  [expr {$pair_fingers / 2}]
-set outer [concat P1 [lrepeat $half A] [lrepeat $half B] P1]
-set inner [concat P2 [lrepeat $half C] [lrepeat $pair_fingers D] [lrepeat $half C] P2]
-set outer_x [half_width [llength $outer] $pair_l]
+# Gate tracks lie near the gate pads and stripe tracks inside them. The
+# lower row swaps each pair's gate tracks, so that both nets of a pair
+# have the same neighbours over the two rows.
+foreach {net offset} {INN 11 INP 10 FB 9 VCM 8 s1 6 s2 5 x 4 y 3} {
+    dict set upper $net [expr {$upper_y + $offset}]
+}
+foreach {net offset} {INP 11 INN 10 VCM 9 FB 8 s1 6 s2 5 x 4 y 3} {
+    dict set lower $net [expr {$lower_y - $offset}]
+}
+
+set units [expr {$pair_fingers / 4}]
+set outer_left  P1
+set outer_right P1
+for {set i 0} {$i < $units / 2} {incr i} {
+    lappend outer_left  A A B B B B A A
+    lappend outer_right B B A A A A B B
+}
+lappend outer_left  P1
+lappend outer_right P1
+set inner P2
+for {set i 0} {$i < $units / 2} {incr i} {
+    lappend inner C C D D D D C C D D C C C C D D
+}
+lappend inner P2
+set outer_x [half_width [llength $outer_left] $pair_l]
 set inner_x [half_width [llength $inner] $pair_l]
 
-# n-wells on different nets stay 1.27 um apart
-set offset [expr {$inner_x + 2.0 + $outer_x}]
-foreach {name labels x ring} [list \
-        inner $inner           0         s2 \
-        left  $outer           -$offset  s1 \
-        right [lreverse $outer] $offset  s1] {
-    set xs [fet_row pair_${name}_upper $pair_model $half_w $pair_l $labels $x $upper_y $ring $upper]
-    fet_row pair_${name}_lower $pair_model $half_w $pair_l $labels $x $lower_y $ring $lower
-    join_rows $xs [expr {$upper_y - $half_w / 2.0}] [expr {$lower_y + $half_w / 2.0}]
+# The gaps between the wells carry the metal3 jumpers, so that no jumper
+# crosses a finger. n-wells on different nets stay 1.27 um apart.
+set gap    2.6
+set offset [expr {$inner_x + $gap + $outer_x}]
+set well_edge [expr {$inner_x + $gap / 2.0}]
+foreach {name labels x ring_net} [list \
+        inner $inner       0        s2 \
+        left  $outer_left  -$offset s1 \
+        right $outer_right $offset  s1] {
+    set stripes [fet_row pair_${name}_upper $pair_model $half_w $pair_l $labels \
+        $x $upper_y $ring_net $upper {-1 1} {1}]
+    fet_row pair_${name}_lower $pair_model $half_w $pair_l $labels \
+        $x $lower_y $ring_net $lower {-1 1} {-1}
+    join_rows $stripes $ring_net [expr {$upper_y - $half_w / 2.0}] \
+        [expr {$lower_y + $half_w / 2.0}] $pair_y
 }
 
 # gate tracks above and below, joined beyond the left end
@@ -372,6 +294,24 @@ foreach net {INN INP FB VCM} {
     incr k
 }
 
+# VSS p-tap ring around the pair wells, strapped in metal1 and covered
+# by a metal2 ring with a via row on every side
+set pring_x1 [expr {-$pair_edge - 5.5}]
+set pring_x2 [expr {$pair_edge + 1.5}]
+set pring_y1 [expr {$lower_y - $row_dy - 1.5}]
+set pring_y2 [expr {$upper_y + $row_dy + 1.5}]
+tap_ring $pring_x1 $pring_y1 $pring_x2 $pring_y2
+strap_ring pair_ptap VSS $pring_x1 $pring_y1 $pring_x2 $pring_y2 0.8
+foreach {a b c d} [list $pring_x1 $pring_y1 $pring_x2 $pring_y1  $pring_x1 $pring_y2 $pring_x2 $pring_y2 \
+                        $pring_x1 $pring_y1 $pring_x1 $pring_y2  $pring_x2 $pring_y1 $pring_x2 $pring_y2] {
+    rect m2 [expr {$a - 0.4}] [expr {$b - 0.4}] [expr {$c + 0.4}] [expr {$d + 0.4}]
+    if {$b == $d} {
+        via1_row [expr {$a + 0.4}] [expr {$b + 0.2}] [expr {$c - 0.4}] [expr {$d + 0.2}]
+    } else {
+        via1_row [expr {$a + 0.2}] [expr {$b + 0.4}] [expr {$c + 0.2}] [expr {$d - 0.4}]
+    }
+}
+
 #----------------------------------------------------------------------
 # tails and stage-2 loads
 #----------------------------------------------------------------------
@@ -379,7 +319,8 @@ foreach net {INN INP FB VCM} {
 # an n-well on VDD, and the loads sit in a second n-well beside them.
 # A group of four fingers (U W W U) holds two units of each level around
 # its own s stripe, and the groups of the two tails alternate in pairs.
-set tail_y [expr {$upper_y + $row_dy + 4.5 + 2.0 + $tail_w / 2.0 + 0.83}]
+set tail_ring [expr {$tail_w / 2.0 + 0.83}]
+set tail_y [expr {$pring_y2 + 1.6 + $tail_ring}]
 set top [dict create \
     s1   [expr {$tail_y + 1.66}] \
     m1   [expr {$tail_y + 0.83}] \
@@ -387,7 +328,7 @@ set top [dict create \
     VDD  $tail_y \
     m2   [expr {$tail_y - 0.83}] \
     s2   [expr {$tail_y - 1.66}] \
-    VBP  [expr {$tail_y + $tail_w / 2.0 + 0.83 + 1.5}]]
+    VBP  [expr {$tail_y + $tail_ring + 1.5}]]
 
 set tails TD
 for {set i 0} {$i < $tail_units / 4} {incr i} {
@@ -396,70 +337,94 @@ for {set i 0} {$i < $tail_units / 4} {incr i} {
 lappend tails TD
 set tail_x [half_width [llength $tails] $tail_l]
 set load_x [half_width $load_units $load_l]
-fet_row tails $tail_model $tail_w $tail_l $tails 0 $tail_y VDD $top
 set loads_x [expr {$tail_x + 2.0 + $load_x}]
-fet_row loads $load_model $load_w $load_l [lrepeat $load_units L] $loads_x $tail_y VDD $top
+set supply_stripes {}
+foreach {x net} [fet_row tails $tail_model $tail_w $tail_l $tails 0 $tail_y VDD $top] {
+    if {$net eq "VDD"} {
+        lappend supply_stripes $x
+    }
+}
+foreach {x net} [fet_row loads $load_model $load_w $load_l [lrepeat $load_units L] \
+        $loads_x $tail_y VDD $top] {
+    if {$net eq "VDD"} {
+        lappend supply_stripes $x
+    }
+}
 
-jumper s1 -10 [dict get $top s1] [dict get $upper s1]
-jumper s2  10 [dict get $top s2] [dict get $upper s2]
+# The VDD rail runs in metal3 over the rings' top side and the VBP track.
+# Every VDD stripe gets a metal3 strap from the rings' bottom side to the
+# rail, with vias onto both ring sides and the VDD track on its way.
+set rail_y1 [expr {$tail_y + $tail_ring - 0.3}]
+set rail_y2 [expr {$rail_y1 + 3.0}]
+foreach x $supply_stripes {
+    foreach y [list [expr {$tail_y - $tail_ring}] [expr {$tail_y + $tail_ring}]] {
+        via1 $x $y
+        via2 $x $y
+    }
+    via2 $x $tail_y
+    rect m3 [expr {$x - 0.25}] [expr {$tail_y - $tail_ring}] [expr {$x + 0.25}] $rail_y1
+}
+
+jumper s1 [expr {-$well_edge}] [dict get $top s1] [dict get $upper s1]
+jumper s2 $well_edge [dict get $top s2] [dict get $upper s2]
 pin VBP [dict get $top VBP] [expr {-$tail_x}]
-pin VDD $tail_y [expr {-$tail_x}]
 
 #----------------------------------------------------------------------
-# mirror, its degeneration, stage 2 and compensation
+# mirror, stage 2 and compensation
 #----------------------------------------------------------------------
-# The tracks of this row keep the 0.83 um pitch of the resistor strips,
-# so that R_s and Rz end on them.
-set low_y [expr {$lower_y - $row_dy - 4.5 - 2.0 - $mirror_w / 2.0 - 0.785}]
+# The mirror is split into halves in common centroid (MX MY MY MX), each
+# in a cell of its own with the rings shared and a dummy at both ends.
+# The tracks of this row keep the 0.83 um pitch of Rz's strips, so that
+# Rz ends on them.
+set mirror_half [expr {$mirror_w / 2}]
+set m6_w [expr {$out_w / $out_fingers}]
+set low_y [expr {$pring_y1 - 1.5 - $m6_w / 2.0 - 0.785}]
 set bottom [dict create \
-    x    [expr {$low_y + 6}] \
+    x    [expr {$low_y + 4.0}] \
+    SX   [expr {$low_y + 3.0}] \
     y    [expr {$low_y + 2.075}] \
     VSS  [expr {$low_y + 1.245}] \
-    dx   [expr {$low_y + 0.415}] \
-    dy   [expr {$low_y - 0.415}] \
-    OUT  [expr {$low_y - 4}]]
+    SY   [expr {$low_y + 0.415}] \
+    OUT  [expr {$low_y - 2.0}]]
 
-# R_s strips sit on the VSS, dx and dy tracks, next to the mirror
-set rs_x [expr {-$pair_edge + $rs_l / 2.0 + 2.645}]
-set rs_ring [res_row rs $rs_l {{VSS VSS} {VSS dx} {VSS dy} {VSS VSS}} $rs_x $low_y [dict get $bottom VSS]]
-
-# mirror devices in cells of their own, rings shared, dummies at the ends
 set cell_x [half_width 1 $mirror_l]
-set x [expr {$rs_x + $rs_ring + 2.0 + $cell_x}]
-foreach label {ND MX MY ND} name {dummy_left mx my dummy_right} ties {-1 {} {} 1} {
-    fet_row mirror_$name $mirror_model $mirror_w $mirror_l $label $x $low_y VSS $bottom $ties
+set x [expr {-5 * $cell_x}]
+foreach label {ND MX MY MY MX ND} name {dummy_left mx_left my_left my_right mx_right dummy_right} \
+        ties {-1 {} {} {} {} 1} {
+    fet_row mirror_$name $mirror_model $mirror_half $mirror_l $label $x $low_y VSS $bottom $ties
     set mirror_x($name) $x
     set x [expr {$x + 2 * $cell_x}]
 }
 set mirror_edge [expr {$x - $cell_x}]
+pin SX [dict get $bottom SX] $mirror_x(mx_left)
+pin SY [dict get $bottom SY] $mirror_x(my_left)
 
 set m6_half [half_width $out_fingers $out_l]
 set m6_x [expr {$mirror_edge + 2.0 + $m6_half}]
-fet_row stage2 $out_model [expr {$out_w / $out_fingers}] $out_l [lrepeat $out_fingers N6] $m6_x $low_y VSS $bottom
-
-# Rz on the y track, with dummy strips on either side
-set rz_y [dict get $bottom y]
-set rz_x [expr {$m6_x + $m6_half + 2.0 + $rz_l / 2.0 + 2.645}]
-set rz_ring [res_row rz $rz_l {{VSS VSS} {y zc} {VSS VSS}} $rz_x $rz_y [dict get $bottom VSS]]
-
-# drains down to the mirror, beside the gate stubs of its two devices
-jumper x [expr {$mirror_x(mx) + 1.0}] [dict get $upper x] [dict get $bottom x]
-jumper y [expr {$mirror_x(my) + 1.0}] [dict get $lower y] [dict get $bottom y]
+fet_row stage2 $out_model $m6_w $out_l [lrepeat $out_fingers N6] $m6_x $low_y VSS $bottom
 
 # Cc beside the pairs, top plate on zc in metal4, bottom plate on OUT in
-# metal3. The zc column rises from the end of Rz into the top plate, and
-# its via stack keeps 1.34 um from the MIM (capm.11).
-set zc_x [expr {$rz_x + $rz_ring + 1.5}]
+# metal3. Rz sits under the plate's left edge on the y track, with dummy
+# strips on either side, and the zc column rises from its end into the
+# top plate. The column's via stack keeps 1.34 um from the MIM (capm.11).
+set plate_half [expr {$cc_w / 2.0 + 0.93}]
+set cc_x [expr {$pair_edge + 3.0 + $plate_half}]
+set cc_y $pair_y
+set zc_x [expr {$cc_x - $cc_w / 2.0 + 1.2}]
+set rz_y [dict get $bottom y]
+set rz_x [expr {$zc_x - 1.5 - $rz_l / 2.0 - 2.645}]
+res_row rz $rz_l {{VSS VSS} {y zc} {VSS VSS}} $rz_x $rz_y [dict get $bottom VSS]
 touch zc $rz_y $zc_x
 via2 $zc_x $rz_y
 via3 $zc_x $rz_y
-set plate_half [expr {$cc_w / 2.0 + 0.93}]
-set cc_x [expr {max($pair_edge + 3.0 + $plate_half, $zc_x - $cc_w / 2.0 + 1.2)}]
-set cc_y $pair_y
-generate cc cap_mim_m3_1 [dict create w $cc_w l $cc_l] $cc_x $cc_y
+generate dda cc cap_mim_m3_1 [dict create w $cc_w l $cc_l] $cc_x $cc_y
 set zc_top [expr {$cc_y - $cc_l / 2.0 + 1.0}]
 rect m4 [expr {$zc_x - 0.25}] [expr {$rz_y - 0.25}] [expr {$zc_x + 0.25}] $zc_top
 rect m4 [expr {min($zc_x, $cc_x) - 0.25}] [expr {$zc_top - 0.5}] [expr {max($zc_x, $cc_x) + 0.25}] $zc_top
+
+# drains down to the mirror through the gaps between the wells
+jumper x [expr {-$well_edge}] [dict get $lower x] [dict get $bottom x]
+jumper y $well_edge [dict get $lower y] [dict get $bottom y]
 
 # OUT runs down beside Cc, from the loads to stage 2 and the bottom plate
 set plate_edge [expr {$cc_x + $plate_half}]
@@ -469,17 +434,63 @@ jumper OUT $out_column [dict get $top OUT] $out_y
 rect m3 [expr {$plate_edge - 0.5}] [expr {$cc_y - 0.25}] $out_column [expr {$cc_y + 0.25}]
 pin OUT $out_y $out_column
 
+# The lower rings' top sides join the pair ring's bottom side in metal1.
+set low_rings [list \
+    [lindex $ring(mirror_dummy_left) 0] [lindex $ring(mirror_dummy_right) 2] \
+        [lindex $ring(mirror_dummy_left) 1] [lindex $ring(mirror_dummy_left) 3] \
+    [lindex $ring(stage2) 0] [lindex $ring(stage2) 2] \
+        [lindex $ring(stage2) 1] [lindex $ring(stage2) 3] \
+    [lindex $ring(rz) 0] [lindex $ring(rz) 2] [lindex $ring(rz) 1] [lindex $ring(rz) 3]]
+foreach {x1 x2 y1 y2} $low_rings {
+    bars $x1 $x2 $y2 $pring_y1
+}
+
 #----------------------------------------------------------------------
-# substrate ring
+# substrate ring and rails
 #----------------------------------------------------------------------
+# The outer p-tap ring carries a metal1 strap, a 2 um metal2 band with a
+# via row on every side, and on its bottom side the 3 um metal3 VSS
+# rail. The pair ring's top and bottom bands run out to it on both sides.
+rect m3 [expr {$pring_x1 - 1.0}] $rail_y1 [expr {$out_column + 1.0}] $rail_y2
+draw_tracks
 select top cell
 units microns
 lassign [box values] x1 y1 x2 y2
-tap_ring [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]
-ring_tie VSS [expr {$x1 - 1.5}] [dict get $bottom VSS] 1
-pin VSS [dict get $bottom VSS] [expr {$x1 - 0.9}]
+set ring_x1 [expr {$x1 - 1.5}]
+set ring_y1 [expr {$y1 - 1.5}]
+set ring_x2 [expr {$x2 + 1.5}]
+set ring_y2 [expr {$y2 + 1.5}]
+tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+strap_ring outer_ptap VSS $ring_x1 $ring_y1 $ring_x2 $ring_y2 1.0
+foreach {a b c d} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_y2 $ring_x2 $ring_y2 \
+                        $ring_x1 $ring_y1 $ring_x1 $ring_y2  $ring_x2 $ring_y1 $ring_x2 $ring_y2] {
+    rect m2 [expr {$a - 1.0}] [expr {$b - 1.0}] [expr {$c + 1.0}] [expr {$d + 1.0}]
+    if {$b == $d} {
+        via1_row [expr {$a + 0.5}] [expr {$b + 0.3}] [expr {$c - 0.5}] [expr {$d + 0.3}]
+        via1_row [expr {$a + 0.5}] [expr {$b - 0.3}] [expr {$c - 0.5}] [expr {$d - 0.3}]
+    } else {
+        via1_row [expr {$a + 0.3}] [expr {$b + 0.5}] [expr {$c + 0.3}] [expr {$d - 0.5}]
+        via1_row [expr {$a - 0.3}] [expr {$b + 0.5}] [expr {$c - 0.3}] [expr {$d - 0.5}]
+    }
+}
+rect m3 [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.5}] [expr {$ring_x2 + 1.0}] [expr {$ring_y1 + 1.5}]
+via2_row [expr {$ring_x1 - 0.5}] [expr {$ring_y1 - 0.5}] [expr {$ring_x2 + 0.5}] [expr {$ring_y1 - 0.5}]
+via2_row [expr {$ring_x1 - 0.5}] [expr {$ring_y1 + 0.5}] [expr {$ring_x2 + 0.5}] [expr {$ring_y1 + 0.5}]
+rect m3 [expr {$ring_x1 - 1.0}] $rail_y1 [expr {$ring_x2 + 1.0}] $rail_y2
 
-draw_tracks
+foreach y [list $pring_y1 $pring_y2] {
+    rect m2 $ring_x1 [expr {$y - 0.4}] $pring_x1 [expr {$y + 0.4}]
+    rect m2 $pring_x2 [expr {$y - 0.4}] $ring_x2 [expr {$y + 0.4}]
+}
+
+# the lower rings' bottom sides join the outer ring in metal1
+foreach {x1 x2 y1 y2} $low_rings {
+    bars $x1 $x2 $ring_y1 $y1
+}
+
+pin VDD [expr {($rail_y1 + $rail_y2) / 2.0}] [expr {$ring_x1 - 0.5}] metal3
+pin VSS $ring_y1 [expr {$ring_x1 - 0.5}] metal3
+
 draw_pins
 save dda
 gds write dda
