@@ -1,0 +1,2 @@
+* dda, extracted by Magic
+Cw0 INP INN

@@ -1,0 +1,3 @@
+* dda, extracted by Magic
+.subckt dda INP INN
+.ends
