@@ -9,8 +9,8 @@ dda alone: unity feedback through pair 2, input noise at the top code's bias
 * supply, and the top code's bias (16 x IREF) into two of the idac's diode units
 vdd   vdd  0    {vdd}
 ibias vbp  0    1.6u
-xd1   vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2   vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1   vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd2   vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reference at VDD/4, and the microphone through its noiseless 2.2 kOhm
 vref  vcm  0    {vdd/4}

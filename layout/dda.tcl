@@ -8,31 +8,33 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # sizes, as in cells/dda.spice
 #----------------------------------------------------------------------
 set pair_model     pfet_01v8_lvt
-set pair_w         50
-set pair_l         4
+set pair_w         25
+set pair_l         8
 set pair_fingers   8
 set tail_model     pfet_01v8
-set tail_w         4
-set tail_l         2
-set tail_units     8
+set tail_w         8
+set tail_l         4
+set tail_units     4
+set tail_stack     1
 set mirror_model   nfet_01v8_lvt
-set mirror_w       20
+set mirror_w       40
 set mirror_l       4
-set out_model      nfet_01v8_lvt
-set out_w          60
+set out_model      nfet_01v8
+set out_w          5
 set out_l          1
-set out_fingers    4
+set out_fingers    1
 set load_model     pfet_01v8
-set load_w         4
-set load_l         2
-set load_units     25
+set load_w         8
+set load_l         4
+set load_units     21
 set cc_w           41
 set cc_l           41
 set rz_l           30
 
-# Gate, drain and source of every finger. A tail is tail_units upper
-# units (U) in series with as many lower ones (W). The dummies (P1, P2,
-# TD, ND) have all three on one net, so LVS drops them.
+# Gate, drain and source of every finger. A tail is tail_units units
+# (T), or with tail_stack 2 as many upper units (U) in series with lower
+# ones (W). The dummies (P1, P2, TD, ND) have all three on one net, so LVS
+# drops them.
 array set role {
     A   {INP  y    s1}
     B   {INN  x    s1}
@@ -44,6 +46,8 @@ array set role {
     W1  {VBP  s1   m1}
     U2  {VBP  m2   VDD}
     W2  {VBP  s2   m2}
+    T1  {VBP  s1   VDD}
+    T2  {VBP  s2   VDD}
     TD  {VDD  VDD  VDD}
     L   {VBP  OUT  VDD}
     MX  {x    x    SX}
@@ -65,6 +69,12 @@ if {$out_w % $out_fingers != 0} {
 }
 if {$mirror_w % 2 != 0} {
     error "mirror_w = $mirror_w does not split into two halves"
+}
+if {$tail_stack ni {1 2}} {
+    error "tail_stack = $tail_stack: a tail unit is one device or two in series"
+}
+if {$pair_w < 15} {
+    error "pair_w = $pair_w: the pair rows need 7.5 um of height for their tracks"
 }
 
 #----------------------------------------------------------------------
@@ -240,14 +250,16 @@ set row_dy  [expr {$half_w / 2.0 + 0.83}]
 set upper_y [expr {$pair_y + $row_dy}]
 set lower_y [expr {$pair_y - $row_dy}]
 
-# Gate tracks lie near the gate pads and stripe tracks inside them. The
-# lower row swaps each pair's gate tracks, so that both nets of a pair
-# have the same neighbours over the two rows.
-foreach {net offset} {INN 11 INP 10 FB 9 VCM 8 s1 6 s2 5 x 4 y 3} {
-    dict set upper $net [expr {$upper_y + $offset}]
+# Gate tracks lie near the gate pads and stripe tracks inside them,
+# counted in um from the stripes' ends. The lower row swaps each pair's
+# gate tracks and the drain tracks, so that both nets of a pair have the
+# same neighbours over the two rows.
+set row_h [expr {$half_w / 2.0}]
+foreach {net depth} {INN 1.0 INP 1.8 FB 2.6 VCM 3.4 s1 4.4 s2 5.2 x 6.0 y 6.8} {
+    dict set upper $net [expr {$upper_y + $row_h - $depth}]
 }
-foreach {net offset} {INP 11 INN 10 VCM 9 FB 8 s1 6 s2 5 x 4 y 3} {
-    dict set lower $net [expr {$lower_y - $offset}]
+foreach {net depth} {INP 1.0 INN 1.8 VCM 2.6 FB 3.4 s1 4.4 s2 5.2 y 6.0 x 6.8} {
+    dict set lower $net [expr {$lower_y - $row_h + $depth}]
 }
 
 set units [expr {$pair_fingers / 4}]
@@ -284,8 +296,14 @@ foreach {name labels x ring_net} [list \
         [expr {$lower_y + $half_w / 2.0}] $pair_y
 }
 
-# gate tracks above and below, joined beyond the left end
+# Gate tracks above and below, joined beyond the left end. Both tracks
+# of a pair run on to the same ring side, so that they are equally long.
 set pair_edge [expr {$offset + $outer_x}]
+foreach heights [list $upper $lower] {
+    foreach {net x} [list INP $pair_edge INN $pair_edge FB $inner_x VCM $inner_x] {
+        touch $net [dict get $heights $net] $x
+    }
+}
 set k 0
 foreach net {INN INP FB VCM} {
     set xj [expr {-$pair_edge - 1.0 - $k}]
@@ -306,9 +324,9 @@ foreach {a b c d} [list $pring_x1 $pring_y1 $pring_x2 $pring_y1  $pring_x1 $prin
                         $pring_x1 $pring_y1 $pring_x1 $pring_y2  $pring_x2 $pring_y1 $pring_x2 $pring_y2] {
     rect m2 [expr {$a - 0.4}] [expr {$b - 0.4}] [expr {$c + 0.4}] [expr {$d + 0.4}]
     if {$b == $d} {
-        via1_row [expr {$a + 0.4}] [expr {$b + 0.2}] [expr {$c - 0.4}] [expr {$d + 0.2}]
+        via1_row [expr {$a + 0.7}] [expr {$b + 0.2}] [expr {$c - 0.7}] [expr {$d + 0.2}]
     } else {
-        via1_row [expr {$a + 0.2}] [expr {$b + 0.4}] [expr {$c + 0.2}] [expr {$d - 0.4}]
+        via1_row [expr {$a + 0.2}] [expr {$b + 0.7}] [expr {$c + 0.2}] [expr {$d - 0.7}]
     }
 }
 
@@ -317,9 +335,10 @@ foreach {a b c d} [list $pring_x1 $pring_y1 $pring_x2 $pring_y1  $pring_x1 $prin
 #----------------------------------------------------------------------
 # Both tails share one common-centroid row with a dummy at each end, in
 # an n-well on VDD, and the loads sit in a second n-well beside them.
-# A group of four fingers (U W W U) holds two units of each level around
-# its own s stripe, and the groups of the two tails alternate in pairs.
-set tail_ring [expr {$tail_w / 2.0 + 0.83}]
+# Single units go in drain-sharing pairs, ABBA. Stacked units go in
+# groups of four fingers (U W W U), two units of each level around their
+# own s stripe, and the groups of the two tails alternate in pairs.
+set tail_ring [expr {max($tail_w, $load_w) / 2.0 + 0.83}]
 set tail_y [expr {$pring_y2 + 1.6 + $tail_ring}]
 set top [dict create \
     s1   [expr {$tail_y + 1.66}] \
@@ -332,7 +351,11 @@ set top [dict create \
 
 set tails TD
 for {set i 0} {$i < $tail_units / 4} {incr i} {
-    lappend tails U1 W1 W1 U1 U2 W2 W2 U2 U2 W2 W2 U2 U1 W1 W1 U1
+    if {$tail_stack == 2} {
+        lappend tails U1 W1 W1 U1 U2 W2 W2 U2 U2 W2 W2 U2 U1 W1 W1 U1
+    } else {
+        lappend tails T1 T1 T2 T2 T2 T2 T1 T1
+    }
 }
 lappend tails TD
 set tail_x [half_width [llength $tails] $tail_l]
@@ -341,32 +364,49 @@ set loads_x [expr {$tail_x + 2.0 + $load_x}]
 set supply_stripes {}
 foreach {x net} [fet_row tails $tail_model $tail_w $tail_l $tails 0 $tail_y VDD $top] {
     if {$net eq "VDD"} {
-        lappend supply_stripes $x
+        lappend supply_stripes $x tails
     }
 }
 foreach {x net} [fet_row loads $load_model $load_w $load_l [lrepeat $load_units L] \
         $loads_x $tail_y VDD $top] {
     if {$net eq "VDD"} {
-        lappend supply_stripes $x
+        lappend supply_stripes $x loads
     }
 }
 
 # The VDD rail runs in metal3 over the rings' top side and the VBP track.
-# Every VDD stripe gets a metal3 strap from the rings' bottom side to the
+# Every VDD stripe gets a metal3 strap from its ring's bottom side to the
 # rail, with vias onto both ring sides and the VDD track on its way.
 set rail_y1 [expr {$tail_y + $tail_ring - 0.3}]
 set rail_y2 [expr {$rail_y1 + 3.0}]
-foreach x $supply_stripes {
-    foreach y [list [expr {$tail_y - $tail_ring}] [expr {$tail_y + $tail_ring}]] {
+foreach {x row} $supply_stripes {
+    lassign $ring($row) x1 y1 x2 y2
+    foreach y [list $y1 $y2] {
         via1 $x $y
         via2 $x $y
     }
     via2 $x $tail_y
-    rect m3 [expr {$x - 0.25}] [expr {$tail_y - $tail_ring}] [expr {$x + 0.25}] $rail_y1
+    rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $rail_y1
 }
 
-jumper s1 [expr {-$well_edge}] [dict get $top s1] [dict get $upper s1]
-jumper s2 $well_edge [dict get $top s2] [dict get $upper s2]
+# s1 and s2 leave the tail row just beyond its ring and reach the gaps
+# between the wells in metal4 below the rings, because the loads can
+# stand over a gap and carry metal3 straps of their own.
+set turn_y [expr {$pring_y2 + 0.7}]
+foreach {net side} {s1 -1 s2 1} {
+    set x_track [expr {$side * ($tail_x + 1.0)}]
+    set x_gap   [expr {$side * $well_edge}]
+    set y_track [dict get $top $net]
+    touch $net $y_track $x_track
+    via2 $x_track $y_track
+    via3 $x_track $y_track
+    rect m4 [expr {$x_track - 0.25}] [expr {$turn_y - 0.25}] [expr {$x_track + 0.25}] $y_track
+    rect m4 $x_track [expr {$turn_y - 0.25}] $x_gap [expr {$turn_y + 0.25}]
+    via3 $x_gap $turn_y
+    rect m3 [expr {$x_gap - 0.25}] [dict get $upper $net] [expr {$x_gap + 0.25}] $turn_y
+    touch $net [dict get $upper $net] $x_gap
+    via2 $x_gap [dict get $upper $net]
+}
 pin VBP [dict get $top VBP] [expr {-$tail_x}]
 
 #----------------------------------------------------------------------
@@ -378,7 +418,7 @@ pin VBP [dict get $top VBP] [expr {-$tail_x}]
 # Rz ends on them.
 set mirror_half [expr {$mirror_w / 2}]
 set m6_w [expr {$out_w / $out_fingers}]
-set low_y [expr {$pring_y1 - 1.5 - $m6_w / 2.0 - 0.785}]
+set low_y [expr {$pring_y1 - 1.5 - max($mirror_half, $m6_w) / 2.0 - 0.785}]
 set bottom [dict create \
     x    [expr {$low_y + 4.0}] \
     SX   [expr {$low_y + 3.0}] \
@@ -466,11 +506,11 @@ foreach {a b c d} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_y2 $
                         $ring_x1 $ring_y1 $ring_x1 $ring_y2  $ring_x2 $ring_y1 $ring_x2 $ring_y2] {
     rect m2 [expr {$a - 1.0}] [expr {$b - 1.0}] [expr {$c + 1.0}] [expr {$d + 1.0}]
     if {$b == $d} {
-        via1_row [expr {$a + 0.5}] [expr {$b + 0.3}] [expr {$c - 0.5}] [expr {$d + 0.3}]
-        via1_row [expr {$a + 0.5}] [expr {$b - 0.3}] [expr {$c - 0.5}] [expr {$d - 0.3}]
+        via1_row [expr {$a + 0.8}] [expr {$b + 0.3}] [expr {$c - 0.8}] [expr {$d + 0.3}]
+        via1_row [expr {$a + 0.8}] [expr {$b - 0.3}] [expr {$c - 0.8}] [expr {$d - 0.3}]
     } else {
-        via1_row [expr {$a + 0.3}] [expr {$b + 0.5}] [expr {$c + 0.3}] [expr {$d - 0.5}]
-        via1_row [expr {$a - 0.3}] [expr {$b + 0.5}] [expr {$c - 0.3}] [expr {$d - 0.5}]
+        via1_row [expr {$a + 0.3}] [expr {$b + 0.8}] [expr {$c + 0.3}] [expr {$d - 0.8}]
+        via1_row [expr {$a - 0.3}] [expr {$b + 0.8}] [expr {$c - 0.3}] [expr {$d - 0.8}]
     }
 }
 rect m3 [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.5}] [expr {$ring_x2 + 1.0}] [expr {$ring_y1 + 1.5}]
