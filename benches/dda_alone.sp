@@ -12,16 +12,17 @@ ibias vbp  0    1.6u
 xd1   vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xd2   vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference at VDD/4, and the microphone through its noiseless 2.2 kOhm
-vref  vcm  0    {vdd/4}
+* reference at 7/15 of VDD, and the microphone through its noiseless 2.2 kOhm
+vref  vcm  0    {vdd*7/15}
 vsig  src  vcm  dc 0 ac 1
 rmic  src  inp  2.2k noisy=0
 
 * pair 2 takes OUT back as unity feedback, and the top code's R_s
-* (16 legs of 2 x 715 um in parallel) degenerates the mirror
+* degenerates the mirror: 44.6 kOhm of switched legs in parallel with the
+* fixed leg, and 3.4 kOhm in series
 xdut  inp  vcm  out  vcm  out  sx  sy  vbp  vdd  0  dda
-xrsx  sx   0    0    sky130_fd_pr__res_high_po w=0.35 l=89.4
-xrsy  sy   0    0    sky130_fd_pr__res_high_po w=0.35 l=89.4
+xrsx  sx   0    0    sky130_fd_pr__res_high_po w=0.35 l=47.6
+xrsy  sy   0    0    sky130_fd_pr__res_high_po w=0.35 l=47.6
 cload out  0    5p
 
 .control

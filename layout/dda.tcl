@@ -14,7 +14,7 @@ set pair_fingers   8
 set tail_model     pfet_01v8
 set tail_w         8
 set tail_l         4
-set tail_units     4
+set tail_units     6
 set tail_stack     1
 set mirror_model   nfet_01v8_lvt
 set mirror_w       40
@@ -27,14 +27,14 @@ set load_model     pfet_01v8
 set load_w         8
 set load_l         4
 set load_units     21
-set cc_w           41
-set cc_l           41
+set cc_w           50
+set cc_l           50
 set rz_l           30
 
 # Gate, drain and source of every finger. A tail is tail_units units
 # (T), or with tail_stack 2 as many upper units (U) in series with lower
-# ones (W). The dummies (P1, P2, TD, ND) have all three on one net, so LVS
-# drops them.
+# ones (W). The dummies (P1, P2, TD, TE, ND) have all three on one net, so
+# LVS drops them.
 array set role {
     A   {INP  y    s1}
     B   {INN  x    s1}
@@ -49,6 +49,7 @@ array set role {
     T1  {VBP  s1   VDD}
     T2  {VBP  s2   VDD}
     TD  {VDD  VDD  VDD}
+    TE  {s2   s2   s2}
     L   {VBP  OUT  VDD}
     MX  {x    x    SX}
     MY  {x    y    SY}
@@ -56,10 +57,11 @@ array set role {
     N6  {y    OUT  VSS}
 }
 
-foreach {name count} [list pair_fingers $pair_fingers tail_units $tail_units] {
-    if {$count % 4 != 0} {
-        error "$name = $count: the common-centroid rows need a multiple of 4"
-    }
+if {$pair_fingers % 4 != 0} {
+    error "pair_fingers = $pair_fingers: the common-centroid rows need a multiple of 4"
+}
+if {$tail_units % (2 * $tail_stack) != 0} {
+    error "tail_units = $tail_units: the common-centroid tail row needs a multiple of [expr {2 * $tail_stack}]"
 }
 if {$pair_fingers % 8 != 0} {
     error "pair_fingers = $pair_fingers: the interdigitated rows need a multiple of 8"
@@ -335,9 +337,13 @@ foreach {a b c d} [list $pring_x1 $pring_y1 $pring_x2 $pring_y1  $pring_x1 $prin
 #----------------------------------------------------------------------
 # Both tails share one common-centroid row with a dummy at each end, in
 # an n-well on VDD, and the loads sit in a second n-well beside them.
-# Single units go in drain-sharing pairs, ABBA. Stacked units go in
-# groups of four fingers (U W W U), two units of each level around their
-# own s stripe, and the groups of the two tails alternate in pairs.
+# Single units repeat B A A B, each group symmetric on its own, so any
+# even count a tail keeps the common centroid. The s2 units at the row
+# ends leave s2 stripes there, so the end dummies are tied to s2, which
+# also adds to s2 some of the wiring that s1's second well gives s1.
+# Stacked units go in groups of four fingers (U W W U), two units of
+# each level around their own s stripe, and the groups of the two tails
+# alternate in pairs.
 set tail_ring [expr {max($tail_w, $load_w) / 2.0 + 0.83}]
 set tail_y [expr {$pring_y2 + 1.6 + $tail_ring}]
 set top [dict create \
@@ -349,15 +355,19 @@ set top [dict create \
     s2   [expr {$tail_y - 1.66}] \
     VBP  [expr {$tail_y + $tail_ring + 1.5}]]
 
-set tails TD
-for {set i 0} {$i < $tail_units / 4} {incr i} {
-    if {$tail_stack == 2} {
+if {$tail_stack == 2} {
+    set tails TD
+    for {set i 0} {$i < $tail_units / 4} {incr i} {
         lappend tails U1 W1 W1 U1 U2 W2 W2 U2 U2 W2 W2 U2 U1 W1 W1 U1
-    } else {
-        lappend tails T1 T1 T2 T2 T2 T2 T1 T1
     }
+    lappend tails TD
+} else {
+    set tails TE
+    for {set i 0} {$i < $tail_units / 2} {incr i} {
+        lappend tails T2 T1 T1 T2
+    }
+    lappend tails TE
 }
-lappend tails TD
 set tail_x [half_width [llength $tails] $tail_l]
 set load_x [half_width $load_units $load_l]
 set loads_x [expr {$tail_x + 2.0 + $load_x}]
@@ -444,13 +454,15 @@ set m6_x [expr {$mirror_edge + 2.0 + $m6_half}]
 fet_row stage2 $out_model $m6_w $out_l [lrepeat $out_fingers N6] $m6_x $low_y VSS $bottom
 
 # Cc beside the pairs, top plate on zc in metal4, bottom plate on OUT in
-# metal3. Rz sits under the plate's left edge on the y track, with dummy
-# strips on either side, and the zc column rises from its end into the
-# top plate. The column's via stack keeps 1.34 um from the MIM (capm.11).
+# metal3. Rz sits left of the plate on the y track, with dummy strips on
+# either side, and the zc column rises from its end and turns into the
+# top plate. The plate reaches down to the y track, so the column's via
+# stack stands beside it, 1.2 um from the bottom plate (capm.2b) and
+# 1.34 um from the MIM (capm.11).
 set plate_half [expr {$cc_w / 2.0 + 0.93}]
-set cc_x [expr {$pair_edge + 3.0 + $plate_half}]
+set cc_x [expr {$pair_edge + 4.0 + $plate_half}]
 set cc_y $pair_y
-set zc_x [expr {$cc_x - $cc_w / 2.0 + 1.2}]
+set zc_x [expr {$cc_x - $plate_half - 1.6}]
 set rz_y [dict get $bottom y]
 set rz_x [expr {$zc_x - 1.5 - $rz_l / 2.0 - 2.645}]
 res_row rz $rz_l {{VSS VSS} {y zc} {VSS VSS}} $rz_x $rz_y [dict get $bottom VSS]
