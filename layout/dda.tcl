@@ -333,99 +333,12 @@ foreach {a b c d} [list $pring_x1 $pring_y1 $pring_x2 $pring_y1  $pring_x1 $prin
 }
 
 #----------------------------------------------------------------------
-# tails and stage-2 loads
-#----------------------------------------------------------------------
-# Both tails share one common-centroid row with a dummy at each end, in
-# an n-well on VDD, and the loads sit in a second n-well beside them.
-# Single units repeat B A A B, each group symmetric on its own, so any
-# even count a tail keeps the common centroid. The s2 units at the row
-# ends leave s2 stripes there, so the end dummies are tied to s2, which
-# also adds to s2 some of the wiring that s1's second well gives s1.
-# Stacked units go in groups of four fingers (U W W U), two units of
-# each level around their own s stripe, and the groups of the two tails
-# alternate in pairs.
-set tail_ring [expr {max($tail_w, $load_w) / 2.0 + 0.83}]
-set tail_y [expr {$pring_y2 + 1.6 + $tail_ring}]
-set top [dict create \
-    s1   [expr {$tail_y + 1.66}] \
-    m1   [expr {$tail_y + 0.83}] \
-    OUT  [expr {$tail_y + 0.83}] \
-    VDD  $tail_y \
-    m2   [expr {$tail_y - 0.83}] \
-    s2   [expr {$tail_y - 1.66}] \
-    VBP  [expr {$tail_y + $tail_ring + 1.5}]]
-
-if {$tail_stack == 2} {
-    set tails TD
-    for {set i 0} {$i < $tail_units / 4} {incr i} {
-        lappend tails U1 W1 W1 U1 U2 W2 W2 U2 U2 W2 W2 U2 U1 W1 W1 U1
-    }
-    lappend tails TD
-} else {
-    set tails TE
-    for {set i 0} {$i < $tail_units / 2} {incr i} {
-        lappend tails T2 T1 T1 T2
-    }
-    lappend tails TE
-}
-set tail_x [half_width [llength $tails] $tail_l]
-set load_x [half_width $load_units $load_l]
-set loads_x [expr {$tail_x + 2.0 + $load_x}]
-set supply_stripes {}
-foreach {x net} [fet_row tails $tail_model $tail_w $tail_l $tails 0 $tail_y VDD $top] {
-    if {$net eq "VDD"} {
-        lappend supply_stripes $x tails
-    }
-}
-foreach {x net} [fet_row loads $load_model $load_w $load_l [lrepeat $load_units L] \
-        $loads_x $tail_y VDD $top] {
-    if {$net eq "VDD"} {
-        lappend supply_stripes $x loads
-    }
-}
-
-# The VDD rail runs in metal3 over the rings' top side and the VBP track.
-# Every VDD stripe gets a metal3 strap from its ring's bottom side to the
-# rail, with vias onto both ring sides and the VDD track on its way.
-set rail_y1 [expr {$tail_y + $tail_ring - 0.3}]
-set rail_y2 [expr {$rail_y1 + 3.0}]
-foreach {x row} $supply_stripes {
-    lassign $ring($row) x1 y1 x2 y2
-    foreach y [list $y1 $y2] {
-        via1 $x $y
-        via2 $x $y
-    }
-    via2 $x $tail_y
-    rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $rail_y1
-}
-
-# s1 and s2 leave the tail row just beyond its ring and reach the gaps
-# between the wells in metal4 below the rings, because the loads can
-# stand over a gap and carry metal3 straps of their own.
-set turn_y [expr {$pring_y2 + 0.7}]
-foreach {net side} {s1 -1 s2 1} {
-    set x_track [expr {$side * ($tail_x + 1.0)}]
-    set x_gap   [expr {$side * $well_edge}]
-    set y_track [dict get $top $net]
-    touch $net $y_track $x_track
-    via2 $x_track $y_track
-    via3 $x_track $y_track
-    rect m4 [expr {$x_track - 0.25}] [expr {$turn_y - 0.25}] [expr {$x_track + 0.25}] $y_track
-    rect m4 $x_track [expr {$turn_y - 0.25}] $x_gap [expr {$turn_y + 0.25}]
-    via3 $x_gap $turn_y
-    rect m3 [expr {$x_gap - 0.25}] [dict get $upper $net] [expr {$x_gap + 0.25}] $turn_y
-    touch $net [dict get $upper $net] $x_gap
-    via2 $x_gap [dict get $upper $net]
-}
-pin VBP [dict get $top VBP] [expr {-$tail_x}]
-
-#----------------------------------------------------------------------
 # mirror, stage 2 and compensation
 #----------------------------------------------------------------------
 # The mirror is split into halves in common centroid (MX MY MY MX), each
 # in a cell of its own with the rings shared and a dummy at both ends.
 # The tracks of this row keep the 0.83 um pitch of Rz's strips, so that
-# Rz ends on them.
+# Rz ends on them. OUT runs low enough to cross the loads' drains too.
 set mirror_half [expr {$mirror_w / 2}]
 set m6_w [expr {$out_w / $out_fingers}]
 set low_y [expr {$pring_y1 - 1.5 - max($mirror_half, $m6_w) / 2.0 - 0.785}]
@@ -435,7 +348,7 @@ set bottom [dict create \
     y    [expr {$low_y + 2.075}] \
     VSS  [expr {$low_y + 1.245}] \
     SY   [expr {$low_y + 0.415}] \
-    OUT  [expr {$low_y - 2.0}]]
+    OUT  [expr {$low_y - 2.15}]]
 
 set cell_x [half_width 1 $mirror_l]
 set x [expr {-5 * $cell_x}]
@@ -453,15 +366,116 @@ set m6_half [half_width $out_fingers $out_l]
 set m6_x [expr {$mirror_edge + 2.0 + $m6_half}]
 fet_row stage2 $out_model $m6_w $out_l [lrepeat $out_fingers N6] $m6_x $low_y VSS $bottom
 
-# Cc beside the pairs, top plate on zc in metal4, bottom plate on OUT in
-# metal3. Rz sits left of the plate on the y track, with dummy strips on
-# either side, and the zc column rises from its end and turns into the
-# top plate. The plate reaches down to the y track, so the column's via
-# stack stands beside it, 1.2 um from the bottom plate (capm.2b) and
-# 1.34 um from the MIM (capm.11).
+#----------------------------------------------------------------------
+# tails and stage-2 loads
+#----------------------------------------------------------------------
+# Both tails share one common-centroid row with a dummy at each end, in
+# an n-well on VDD, and the loads sit in a second n-well. Single units
+# repeat B A A B, each group symmetric on its own, so any even count a
+# tail keeps the common centroid. The s2 units at the row ends leave s2
+# stripes there, so the end dummies are tied to s2, which also adds to
+# s2 some of the wiring that s1's second well gives s1. Stacked units go
+# in groups of four fingers (U W W U), two units of each level around
+# their own s stripe, and the groups of the two tails alternate in pairs.
+#
+# Both rows share the mirror's row below the pairs, the tails left of the
+# mirror under the s1 gap and the loads right of stage 2, so the block
+# has no row above the pairs. They hang from the row's top, below the
+# mirror's tracks, so that only OUT and VBP cross them.
+set tail_ring [expr {max($tail_w, $load_w) / 2.0 + 0.83}]
+set row_y [expr {$low_y - 5.8}]
+set tail_tracks [dict create \
+    s1   [expr {$row_y + 2.49}] \
+    s2   [expr {$row_y + 1.66}] \
+    m1   [expr {$row_y + 0.83}] \
+    m2   $row_y \
+    VDD  [expr {$row_y - 0.83}] \
+    VBP  [expr {$row_y - $tail_ring - 1.5}]]
+set load_tracks [dict create \
+    OUT  [dict get $bottom OUT] \
+    VDD  $row_y \
+    VBP  [dict get $tail_tracks VBP]]
+
+if {$tail_stack == 2} {
+    set tails TD
+    for {set i 0} {$i < $tail_units / 4} {incr i} {
+        lappend tails U1 W1 W1 U1 U2 W2 W2 U2 U2 W2 W2 U2 U1 W1 W1 U1
+    }
+    lappend tails TD
+} else {
+    set tails TE
+    for {set i 0} {$i < $tail_units / 2} {incr i} {
+        lappend tails T2 T1 T1 T2
+    }
+    lappend tails TE
+}
+set tail_x [half_width [llength $tails] $tail_l]
+set tails_x [expr {-$well_edge}]
+if {$tails_x + $tail_x + 2.0 > $mirror_x(dummy_left) - $cell_x} {
+    error "tail row reaches the mirror"
+}
+set load_x [half_width $load_units $load_l]
+set loads_x [expr {$m6_x + $m6_half + 2.0 + $load_x}]
+set supply_stripes {}
+foreach {x net} [fet_row tails $tail_model $tail_w $tail_l $tails $tails_x $row_y VDD $tail_tracks] {
+    if {$net eq "VDD"} {
+        lappend supply_stripes $x tails [dict get $tail_tracks VDD]
+    }
+}
+foreach {x net} [fet_row loads $load_model $load_w $load_l [lrepeat $load_units L] \
+        $loads_x $row_y VDD $load_tracks] {
+    if {$net eq "VDD"} {
+        lappend supply_stripes $x loads [dict get $load_tracks VDD]
+    }
+}
+pin VBP [dict get $tail_tracks VBP] [expr {$tails_x - $tail_x}]
+
+# Every VDD stripe gets a metal3 strap over its ring, with vias onto both
+# ring sides and the VDD track, and a via onto the 3 um metal4 VDD rail
+# that runs along the lower half of both rows.
+set rail_y2 [expr {$row_y - 1.2}]
+set rail_y1 [expr {$rail_y2 - 3.0}]
+foreach {x row y_vdd} $supply_stripes {
+    lassign $ring($row) x1 y1 x2 y2
+    foreach y [list $y1 $y2] {
+        via1 $x $y
+        via2 $x $y
+    }
+    via2 $x $y_vdd
+    via3 $x [expr {($rail_y1 + $rail_y2) / 2.0}]
+    rect m3 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+}
+
+# s1 and s2 leave the tail row just beyond its ends, rise in metal4 to
+# just below the pair ring and reach the gaps between the wells, where
+# metal3 takes them up to the lower row's tracks. Each gap also carries
+# a drain jumper down to the mirror, so the two stand 1.1 um apart.
+set turn_y [expr {$pring_y1 - 0.7}]
+foreach {net side} {s1 -1 s2 1} {
+    set x_track [expr {$tails_x + $side * ($tail_x + 1.0)}]
+    set x_gap   [expr {$side * ($well_edge + 0.55)}]
+    set y_track [dict get $tail_tracks $net]
+    touch $net $y_track $x_track
+    via2 $x_track $y_track
+    via3 $x_track $y_track
+    rect m4 [expr {$x_track - 0.25}] $y_track [expr {$x_track + 0.25}] [expr {$turn_y + 0.25}]
+    rect m4 $x_track [expr {$turn_y - 0.25}] $x_gap [expr {$turn_y + 0.25}]
+    via3 $x_gap $turn_y
+    rect m3 [expr {$x_gap - 0.25}] $turn_y [expr {$x_gap + 0.25}] [dict get $lower $net]
+    touch $net [dict get $lower $net] $x_gap
+    via2 $x_gap [dict get $lower $net]
+}
+
+# Cc beside the pairs, level with the pair ring's top, top plate on zc in
+# metal4, bottom plate on OUT in metal3. Rz sits left of the plate on the
+# y track, with dummy strips on either side, and the zc column drops from
+# its end and turns into the plate near its bottom edge. The plate
+# reaches past the y track, so the column's via stack stands beside it,
+# 1.2 um from the bottom plate (capm.2b) and 1.34 um from the MIM
+# (capm.11).
 set plate_half [expr {$cc_w / 2.0 + 0.93}]
 set cc_x [expr {$pair_edge + 4.0 + $plate_half}]
-set cc_y $pair_y
+set cc_y [expr {$pring_y2 + 0.4 - $plate_half}]
 set zc_x [expr {$cc_x - $plate_half - 1.6}]
 set rz_y [dict get $bottom y]
 set rz_x [expr {$zc_x - 1.5 - $rz_l / 2.0 - 2.645}]
@@ -475,14 +489,17 @@ rect m4 [expr {$zc_x - 0.25}] [expr {$rz_y - 0.25}] [expr {$zc_x + 0.25}] $zc_to
 rect m4 [expr {min($zc_x, $cc_x) - 0.25}] [expr {$zc_top - 0.5}] [expr {max($zc_x, $cc_x) + 0.25}] $zc_top
 
 # drains down to the mirror through the gaps between the wells
-jumper x [expr {-$well_edge}] [dict get $lower x] [dict get $bottom x]
-jumper y $well_edge [dict get $lower y] [dict get $bottom y]
+jumper x [expr {-$well_edge + 0.55}] [dict get $lower x] [dict get $bottom x]
+jumper y [expr {$well_edge - 0.55}] [dict get $lower y] [dict get $bottom y]
 
-# OUT runs down beside Cc, from the loads to stage 2 and the bottom plate
+# OUT rises beside Cc from the track of stage 2 and the loads to the
+# bottom plate
 set plate_edge [expr {$cc_x + $plate_half}]
 set out_column [expr {max($plate_edge, $zc_x, $loads_x + $load_x) + 1.5}]
 set out_y [dict get $bottom OUT]
-jumper OUT $out_column [dict get $top OUT] $out_y
+touch OUT $out_y $out_column
+via2 $out_column $out_y
+rect m3 [expr {$out_column - 0.25}] $out_y [expr {$out_column + 0.25}] [expr {$cc_y + 0.25}]
 rect m3 [expr {$plate_edge - 0.5}] [expr {$cc_y - 0.25}] $out_column [expr {$cc_y + 0.25}]
 pin OUT $out_y $out_column
 
@@ -503,7 +520,6 @@ foreach {x1 x2 y1 y2} $low_rings {
 # The outer p-tap ring carries a metal1 strap, a 2 um metal2 band with a
 # via row on every side, and on its bottom side the 3 um metal3 VSS
 # rail. The pair ring's top and bottom bands run out to it on both sides.
-rect m3 [expr {$pring_x1 - 1.0}] $rail_y1 [expr {$out_column + 1.0}] $rail_y2
 draw_tracks
 select top cell
 units microns
@@ -528,7 +544,7 @@ foreach {a b c d} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_y2 $
 rect m3 [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.5}] [expr {$ring_x2 + 1.0}] [expr {$ring_y1 + 1.5}]
 via2_row [expr {$ring_x1 - 0.5}] [expr {$ring_y1 - 0.5}] [expr {$ring_x2 + 0.5}] [expr {$ring_y1 - 0.5}]
 via2_row [expr {$ring_x1 - 0.5}] [expr {$ring_y1 + 0.5}] [expr {$ring_x2 + 0.5}] [expr {$ring_y1 + 0.5}]
-rect m3 [expr {$ring_x1 - 1.0}] $rail_y1 [expr {$ring_x2 + 1.0}] $rail_y2
+rect m4 [expr {$ring_x1 - 1.0}] $rail_y1 [expr {[lindex $ring(loads) 2] + 1.0}] $rail_y2
 
 foreach y [list $pring_y1 $pring_y2] {
     rect m2 $ring_x1 [expr {$y - 0.4}] $pring_x1 [expr {$y + 0.4}]
@@ -540,7 +556,7 @@ foreach {x1 x2 y1 y2} $low_rings {
     bars $x1 $x2 $ring_y1 $y1
 }
 
-pin VDD [expr {($rail_y1 + $rail_y2) / 2.0}] [expr {$ring_x1 - 0.5}] metal3
+pin VDD [expr {($rail_y1 + $rail_y2) / 2.0}] [expr {$ring_x1 - 0.5}] metal4
 pin VSS $ring_y1 [expr {$ring_x1 - 0.5}] metal3
 
 draw_pins
