@@ -574,12 +574,16 @@ bound on the reset input) and its worst hold slack 0.113 ns (fast corner).
 9. Layout
 ---------
 
-The DDA core is drawn by layout/dda.tcl with the kit's device generators in Magic: both pairs in
-one common-centroid row with dummies, both tails in common centroid, the mirror and R_s matched,
-stage 2, Cc and Rz, with guard rings. Its configuration signoff/dda.toml ends SIGNOFF PASS in the
-same CI run, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match
-and an area of 22,323 um2. Its row holds the DDA's own input noise at 1 kHz with the top code's
-bias to 65 nV/rtHz or less: 47.96 to 57.68 nV/rtHz (ff_hot).
+The DDA core is drawn by layout/dda.tcl with the kit's device generators in Magic. Both pairs
+are interdigitated in two rows of three wells with dummies, pair 2 between the two wells of
+pair 1, so that every side's centroid is the block's centre. The tails share one common-centroid
+row, the mirror is split into halves in common centroid, and every ring is strapped in metal1 and
+tied on all sides. The tails, the mirror, stage 2 and its loads and Rz share one row below the
+pairs, and Cc stands beside them. The core measures 392.15 x 61.79 um (24,229 um2). Its
+configuration signoff/dda.toml ends SIGNOFF PASS (``signoff run signoff/dda.toml -j 2``,
+extracted), with no DRC error in the kit's KLayout deck or in Magic's full rules and an LVS match.
+Its row holds the DDA's own input noise at 1 kHz with the top code's bias to 65 nV/rtHz or less:
+39.08 (ss_cold) to 50.80 nV/rtHz (ff_hot) in the same run.
 
 .. figure:: figures/dda_layout.png
 
@@ -592,6 +596,8 @@ The items below are not covered by the sign-off of this release.
 
 - The stretch row noise_stretch (4 uVrms) is missed by 4.5 % at ff_hot.
 - A reset pulse returns TRIM to 10000 until the new search ends (section 6.3).
+- The DDA core measures 24,229 um2 (extracted) against the 0.022 mm2 of the EURAMP architecture,
+  section 10.8. Its pair block alone is 324 um long.
 - Only the DDA is drawn. Every other block is a schematic with estimated wire loads, and the
   extraction is capacitance only.
 - The noise of the clocked parts (StrongARM, logic) is not simulated, because ngspice has no
