@@ -14,7 +14,7 @@ EURAMP model: trim nearest the target, response and input noise at every code
 + flicker_low={flicker_low} flicker_top={flicker_top}
 
 * microphone: 2.2 kOhm source returning to VCM, noiseless
-vref vcm 0 {vdd/4}
+vref vcm 0 {7*vdd/15}
 vsig src vcm dc 0 ac 1
 rmic src inp 2.2k noisy=0
 
