@@ -1,7 +1,7 @@
-vcm check: VCM, follower current and headroom, output impedance and loop margin
+vcm check: VCM, follower current and headroom, output impedance and loop margin under load
 
 *======================================================================
-* vcm_check.sp    VCM reference and its follower loop at every code
+* vcm_check.sp    VCM reference and its follower loop under load
 *======================================================================
 
 .include ../../cells/codebuf.spice
@@ -60,45 +60,67 @@ cvbp vbp 0 5p   $ estimated gate load of the DDA's current sources
 *----------------------------------------------------------------------
 * reference, its follower loop opened by a probe
 *----------------------------------------------------------------------
-xref vcm buf vbp vddv 0 vcmcore
+xref vcm buf iref vbp vddv 0 vcmcore
 vfollow vcm buf dc 0 ac 0
 ifollow 0   vcm dc 0 ac 0
 
-* R1's signal current at the top code and 10 mVrms in
-iinj 0 vcm dc 0 ac 0 sin(0 0.32u 4k)
+* Next stage, 10 pF and a DC current drawn out of VCM (negative when sunk).
+* Its AC part is the injection for the output impedance.
+cnext vcm  0 10p
+inext vcm  0 dc 0 ac 0
+
+* R1's current at the top code and 45 mVrms in, at f_k
+itone vcm  0 dc 0 sin(0 1.43u 4k)
 
 .control
 set num_threads=1
 
 * loop state in the const plot
 setplot const
-let code  = 0
 let pairs = 0
+let sources = 0
 
-while code < 16
-  alterparam k = $&code
-  reset
+* Rated load both ways, and the tone's crests added to it. The follower
+* does not depend on the code, so the top code stands for every code.
+foreach load 0 1u -1u 2.43u -2.43u
+  alter inext dc=$load
 
-  * DC: VCM against VDD/4, follower current and headroom
+  * DC: VCM against 7/15 of VDD, follower current and headroom
   op
-  let vcm_err_mv = (v(vcm) - v(vdd)/4)/1m
+  let vcm_err_mv = (v(vcm) - 7*v(vdd)/15)/1m
   let ivcm_ua = -i(vddv)/1u
-  let vsd_tail = v(vddv) - v(xref.xbuf.cs)
-  let const.pairs = v(xref.xbuf.cs) - v(xref.xbuf.g)
-  if v(xref.xbuf.cs) - v(xref.xbuf.dm) < pairs
-    let const.pairs = v(xref.xbuf.cs) - v(xref.xbuf.dm)
+  let vds_tail = v(xref.xbuf.cs)
+  let const.pairs = v(xref.xbuf.gp) - v(xref.xbuf.cs)
+  if v(xref.xbuf.dm) - v(xref.xbuf.cs) < pairs
+    let const.pairs = v(xref.xbuf.dm) - v(xref.xbuf.cs)
   end
-  let vsd_pair = pairs
-  echo "code = $&code"
-  print vcm_err_mv ivcm_ua vsd_tail vsd_pair
+  let vds_pair = pairs
+  let vsd_mirror = v(vddv) - v(xref.xbuf.gp)
+  let const.sources = v(xref.xbuf.gn)
+  if v(xref.xbuf.pc) < sources
+    let const.sources = v(xref.xbuf.pc)
+  end
+  if v(xref.xbuf.pn) - v(xref.xbuf.nc) < sources
+    let const.sources = v(xref.xbuf.pn) - v(xref.xbuf.nc)
+  end
+  let vds_bias = sources
+  let load_ua = $load/1e-6
+  let ip_ua = @m.xref.xbuf.xmp.msky130_fd_pr__pfet_01v8_lvt[id]/1u
+  let in_ua = @m.xref.xbuf.xmn.msky130_fd_pr__nfet_01v8_lvt[id]/1u
+  print load_ua vcm_err_mv ivcm_ua ip_ua in_ua vds_tail vds_pair vsd_mirror vds_bias
 
   * output impedance, probe shorted
-  alter iinj acmag=1
+  alter inext acmag=1
   ac dec 20 1 100meg
   let zout = mag(v(vcm))
+  let zout_peak_ohm = -1
+  let zout_4k_ohm = -1
   meas ac zout_peak_ohm max zout from=1 to=4k
   meas ac zout_4k_ohm find zout at=4k
-  alter iinj acmag=0
+  if zout_peak_ohm < 0 | zout_4k_ohm < 0
+    echo "vcm_check: output impedance not measured"
+  end
+  alter inext acmag=0
 
   * loop gain by double injection, voltage run then current run
   alter vfollow acmag=1
@@ -114,23 +136,31 @@ while code < 16
   let loop = d/(1 - d)
   let loop_mag = mag(loop)
   let loop_phase = 180/pi*cph(loop)
+  let crossover_hz = -1
   meas ac crossover_hz when loop_mag=1 fall=1
-  meas ac crossover_phase find loop_phase at=crossover_hz
-  let pm_deg = 180 + crossover_phase
-  let loop_dc_db = db(loop_mag[0])
-  print pm_deg loop_dc_db
+  if crossover_hz > 0
+    meas ac crossover_phase find loop_phase at=crossover_hz
+    let pm_deg = 180 + crossover_phase
+    let loop_dc_db = db(loop_mag[0])
+    print pm_deg loop_dc_db
+  else
+    echo "vcm_check: no loop crossover"
+  end
 
   setplot const
-  let const.code = code + 1
 end
 
-* transient: R1's signal current into VCM at the top code
-alterparam k = 15
-reset
+* transient: 1 uA drawn, and R1's current at 45 mVrms and the top code
+alter inext dc=1u
 tran 1u 2m
+let vcm_pp = -1
 meas tran vcm_pp pp v(vcm) from=1m to=2m
-let vcm_swing_mv = vcm_pp/2/1m
-print vcm_swing_mv
+if vcm_pp < 0
+  echo "vcm_check: VCM swing not measured"
+else
+  let vcm_swing_mv = vcm_pp/2/1m
+  print vcm_swing_mv
+end
 .endc
 
 .end
