@@ -60,7 +60,7 @@ ct4   trim4    0 30f
 set num_threads=1
 save i(vidd) v(vdd) v(rst_n) v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 + v(out) v(vcm)
-tran 0.1u 0.92m 0 0.5u
+tran 0.1u 1.17m 0 0.5u
 
 *----------------------------------------------------------------------
 * calibration
@@ -88,12 +88,12 @@ end
 * idle current
 *----------------------------------------------------------------------
 * Each window is ten whole clock periods, so the clock buffer's charge is
-* counted exactly once an edge. The lowest-code window opens 80 us after
-* the code change, once the bias and VCM have settled.
+* counted exactly once an edge. The lowest-code window opens 330 us after
+* the code change, some seven time constants of the VBP filter.
 let top = -1
 let low = -1
 meas tran top avg i(vidd) from=0.6m to=0.7m
-meas tran low avg i(vidd) from=0.8m to=0.9m
+meas tran low avg i(vidd) from=1.05m to=1.15m
 if top <= 0
   echo "idd: top-code current not measured"
   let ok = 0

@@ -40,7 +40,7 @@ xc1 out fb t0 t1 t2 t3 t4 vdd 0 c1trim
 
 * The follower drives buf. vcm is the reference node with its capacitor
 * and every return, as in the vcm cell.
-xref vcm buf iref vbp vdd 0 vcmcore
+xref vcm buf iref vdd 0 vcmcore
 
 * Rated load of the next stage, 10 pF. Its DC current is left at zero,
 * where the class-AB output runs at its quiescent current and the

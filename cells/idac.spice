@@ -57,9 +57,12 @@ cwv    vbd   VSS   20f   $ drain bus of the legs
 
 * VBP filter
 * A code step moved VBP within 2 to 3 us, and stage 2's load current stepped
-* ahead of its gate. 10 MOhm into the gates on VBP (about 5 pF) slews the bias
-* over some 50 us, which halved the step at OUT (EURAMP architecture,
-* section 10.2).
-xrf    vbd   VBP   VSS  sky130_fd_pr__res_high_po w=0.35 l=14300   $ 20 units, 10 MOhm
+* ahead of its gate. 2 MOhm into 25 pF slews the bias over some 50 us, which
+* halved the step at OUT (EURAMP architecture, section 10.2). The capacitor
+* returns to VDD, so VBP follows supply ripple. With 10 MOhm and the gates
+* alone, the drains' share of VBP's capacitance cost 10 dB of supply
+* rejection at 1 kHz.
+xrf    vbd   VBP   VSS  sky130_fd_pr__res_high_po w=0.35 l=2860   $ 4 units, 2 MOhm
+xcf    VBP   VDD  sky130_fd_pr__cap_mim_m3_1 w=100 l=100   $ 20 pF, with the gates' own 5 pF
 
 .ends idac

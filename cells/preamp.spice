@@ -38,7 +38,7 @@ xr1 FB VCM bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14 bb0 
 xc1 OUT FB t0 t1 t2 t3 t4 VDD VSS c1trim
 
 * reference
-xref VCM IREF VBP VDD VSS vcm
+xref VCM IREF VDD VSS vcm
 
 * estimated wire loads
 cwfb FB VSS 60f

@@ -7,9 +7,9 @@
 *----------------------------------------------------------------------
 * The macro ties BUF to VCM in vcm below. The stability testbench opens
 * that joint with its loop probe, so everything but the tie is shared.
-* The follower is biased from IREF alone. VBP stays on the port list
-* and is left unconnected here.
-.subckt vcmcore VCM BUF IREF VBP VDD VSS
+* The follower is biased from IREF alone, so its current does not follow
+* the code.
+.subckt vcmcore VCM BUF IREF VDD VSS
 
 * divider, 8 unit resistors to VDD and 7 to VSS (0.17 uA)
 xru0  VDD  u1   VSS sky130_fd_pr__res_high_po w=0.35 l=715
@@ -46,6 +46,6 @@ cwv   VCM VSS 50f   $ reference line to the DDA, R1 and the pin
 *----------------------------------------------------------------------
 * macro block
 *----------------------------------------------------------------------
-.subckt vcm VCM IREF VBP VDD VSS
-xcore VCM VCM IREF VBP VDD VSS vcmcore
+.subckt vcm VCM IREF VDD VSS
+xcore VCM VCM IREF VDD VSS vcmcore
 .ends vcm

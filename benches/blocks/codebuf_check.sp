@@ -55,7 +55,7 @@ xr2 out fb bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14
 + bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 rdac units=9
 xr1 fb vcm bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14
 + bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 rdac units=1
-xref vcm vbp vdd 0 vcm
+xref vcm iref vdd 0 vcm
 
 * OUT held at VCM through 1 kOhm, where the loop holds it
 rout out vcm 1k

@@ -54,7 +54,7 @@ xbuf B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14
 + bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 codebuf
 xdac iref vbp bt0 bt1 bt2 bt3 bt4 bt5 bt6 bt7 bt8 bt9 bt10 bt11 bt12 bt13 bt14
 + bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 bb8 bb9 bb10 bb11 bb12 bb13 bb14 vdd 0 idac
-xref vcm iref vbp vdd 0 vcm
+xref vcm iref vdd 0 vcm
 
 *----------------------------------------------------------------------
 * arrays, each from its own source through 1 kOhm

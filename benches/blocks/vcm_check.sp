@@ -60,7 +60,7 @@ cvbp vbp 0 5p   $ estimated gate load of the DDA's current sources
 *----------------------------------------------------------------------
 * reference, its follower loop opened by a probe
 *----------------------------------------------------------------------
-xref vcm buf iref vbp vddv 0 vcmcore
+xref vcm buf iref vddv 0 vcmcore
 vfollow vcm buf dc 0 ac 0
 ifollow 0   vcm dc 0 ac 0
 
