@@ -5,17 +5,14 @@
 SAMPLES ?= 30
 JOBS    ?= 8
 
-# The VCM drive bench joins both lists once it carries a row.
-VCM_DRIVE_BENCHES :=
-
 MISMATCH_BENCHES := ac noise stability thd idd calibration top strongarm model noclock \
-                    step range $(VCM_DRIVE_BENCHES)
+                    step range vcm_drive
 MISMATCH_SIM     := $(SIGNOFF) sim signoff/euramp.toml $(MISMATCH_BENCHES) --corner tt \
                     --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 
 CROSSINGS        := ff_hot_low_vdd ff_cold ss_cold_rc_high
 CROSSING_BENCHES := c1trim_check idac_check rdac_check vcm_check codebuf_check replica_check \
-                    alone ac stability thd calibration strongarm step range $(VCM_DRIVE_BENCHES)
+                    alone ac stability thd calibration strongarm step range vcm_drive
 
 .PHONY: mismatch crossings
 
