@@ -322,15 +322,7 @@ set pring_y1 [expr {$lower_y - $row_dy - 1.5}]
 set pring_y2 [expr {$upper_y + $row_dy + 1.5}]
 tap_ring $pring_x1 $pring_y1 $pring_x2 $pring_y2
 strap_ring pair_ptap VSS $pring_x1 $pring_y1 $pring_x2 $pring_y2 0.8
-foreach {a b c d} [list $pring_x1 $pring_y1 $pring_x2 $pring_y1  $pring_x1 $pring_y2 $pring_x2 $pring_y2 \
-                        $pring_x1 $pring_y1 $pring_x1 $pring_y2  $pring_x2 $pring_y1 $pring_x2 $pring_y2] {
-    rect m2 [expr {$a - 0.4}] [expr {$b - 0.4}] [expr {$c + 0.4}] [expr {$d + 0.4}]
-    if {$b == $d} {
-        via1_row [expr {$a + 0.7}] [expr {$b + 0.2}] [expr {$c - 0.7}] [expr {$d + 0.2}]
-    } else {
-        via1_row [expr {$a + 0.2}] [expr {$b + 0.7}] [expr {$c + 0.2}] [expr {$d - 0.7}]
-    }
-}
+metal2_ring $pring_x1 $pring_y1 $pring_x2 $pring_y2 0.4 0.7 {0.2}
 
 #----------------------------------------------------------------------
 # mirror, stage 2 and compensation
@@ -530,17 +522,7 @@ set ring_x2 [expr {$x2 + 1.5}]
 set ring_y2 [expr {$y2 + 1.5}]
 tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
 strap_ring outer_ptap VSS $ring_x1 $ring_y1 $ring_x2 $ring_y2 1.0
-foreach {a b c d} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_y2 $ring_x2 $ring_y2 \
-                        $ring_x1 $ring_y1 $ring_x1 $ring_y2  $ring_x2 $ring_y1 $ring_x2 $ring_y2] {
-    rect m2 [expr {$a - 1.0}] [expr {$b - 1.0}] [expr {$c + 1.0}] [expr {$d + 1.0}]
-    if {$b == $d} {
-        via1_row [expr {$a + 0.8}] [expr {$b + 0.3}] [expr {$c - 0.8}] [expr {$d + 0.3}]
-        via1_row [expr {$a + 0.8}] [expr {$b - 0.3}] [expr {$c - 0.8}] [expr {$d - 0.3}]
-    } else {
-        via1_row [expr {$a + 0.3}] [expr {$b + 0.8}] [expr {$c + 0.3}] [expr {$d - 0.8}]
-        via1_row [expr {$a - 0.3}] [expr {$b + 0.8}] [expr {$c - 0.3}] [expr {$d - 0.8}]
-    }
-}
+metal2_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 1.0 0.8 {0.3 -0.3}
 rect m3 [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.5}] [expr {$ring_x2 + 1.0}] [expr {$ring_y1 + 1.5}]
 via2_row [expr {$ring_x1 - 0.5}] [expr {$ring_y1 - 0.5}] [expr {$ring_x2 + 0.5}] [expr {$ring_y1 - 0.5}]
 via2_row [expr {$ring_x1 - 0.5}] [expr {$ring_y1 + 0.5}] [expr {$ring_x2 + 0.5}] [expr {$ring_y1 + 0.5}]

@@ -210,27 +210,38 @@ proc strap_ring {name net x1 y1 x2 y2 {width 0.23} {pitch 0.5}} {
     puts $line
 }
 
-# via1 row along a horizontal or vertical line, at most pitch apart
-proc via1_row {x1 y1 x2 y2 {pitch 0.8}} {
+# via row along a horizontal or vertical line, at most pitch apart
+proc via_row {layer size x1 y1 x2 y2 {pitch 0.8}} {
     if {$y1 == $y2} {
         foreach x [spread $x1 $x2 $pitch] {
-            square via1 $x $y1 0.26
+            square $layer $x $y1 $size
         }
     } else {
         foreach y [spread $y1 $y2 $pitch] {
-            square via1 $x1 $y 0.26
+            square $layer $x1 $y $size
         }
     }
 }
 
-proc via2_row {x1 y1 x2 y2 {pitch 0.8}} {
-    if {$y1 == $y2} {
-        foreach x [spread $x1 $x2 $pitch] {
-            square via2 $x $y1 0.28
-        }
-    } else {
-        foreach y [spread $y1 $y2 $pitch] {
-            square via2 $x1 $y 0.28
+proc via1_row {args} {
+    via_row via1 0.26 {*}$args
+}
+
+proc via2_row {args} {
+    via_row via2 0.28 {*}$args
+}
+
+# metal2 ring over a strapped ring, tied to it by via1 rows on every side,
+# each row offset across its side by one of offsets
+proc metal2_ring {x1 y1 x2 y2 margin inset offsets} {
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect m2 [expr {$a - $margin}] [expr {$b - $margin}] [expr {$c + $margin}] [expr {$d + $margin}]
+        foreach offset $offsets {
+            if {$b == $d} {
+                via1_row [expr {$a + $inset}] [expr {$b + $offset}] [expr {$c - $inset}] [expr {$d + $offset}]
+            } else {
+                via1_row [expr {$a + $offset}] [expr {$b + $inset}] [expr {$c + $offset}] [expr {$d - $inset}]
+            }
         }
     }
 }
