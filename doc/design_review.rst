@@ -20,7 +20,10 @@ still simulated the schematic DDA (finding 20). The results in section 5 and the
 findings 6, 7, 14 and 15 come from the complete macro of this release, whose calibration bench
 simulates the extracted DDA too: ``signoff run signoff/euramp.toml`` inside ``.ci/run`` on a
 clean clone on 2026-12-23, and the records of ``make mismatch``, ``make crossings``, ``make
-drift`` and ``make ramp`` made on the same sources (doc/runs/).
+drift`` and ``make ramp`` made on the same sources (doc/runs/). Sections 6 and 7 hold the cases of
+the review of the first release and of the second-release plan, with the results of the second
+signal path. Its noise meets the stretch row (3.69 uVrms at ff_hot, four corners), which the
+earlier sections still record as missed.
 
 2. Findings of the first review
 -------------------------------
@@ -88,7 +91,9 @@ covers it.
      - The trim holds after calibration while res_high_po and the loop-gain term drift with
        temperature, 8.4 % from -20 C to 85 C.
      - medium
-     - C1 keeps its code until a new search ends, and the datasheet states the drift.
+     - The datasheet states the drift and recalibration by a reset pulse. The plan's C1 that
+       keeps its code until a new search ends is not built: a reset pulse returns TRIM to 10000
+       until the new search ends (section 8).
      - make drift (doc/runs/drift.txt): trimmed at -20 C and measured at 85 C, and the reverse,
        at tt and both process ends. The corner moves by 5.1 to 5.9 points over 105 K, less than
        the 8.4 % estimated, and the worst error is -6.13 % (ss, trimmed cold, 4 kHz code). A
@@ -289,11 +294,193 @@ severity, the fix and the run that covers it.
        ff_hot. No code changed, but the linear ramp moved the result by -0.14 to -0.44 LSB and
        left ss_cold's last decision on a tie.
 
-6. Open points
+6. Cases of the review of the first release
+-------------------------------------------
+
+The first release was read as a chip team reads a macro before tape-out, and run where no row
+looks: input levels at ss_hot, single code steps at ff_hot, the drawn core's rings and fingers.
+The second signal path answers these cases. Its figures come from ``signoff run
+signoff/euramp.toml`` on commit fa369c9 (8 cores, the DDA as its extracted layout with capacitance
+only, every other block as its schematic with wire loads), from ``signoff run signoff/dda.toml``
+on the drawn core of commit bf8cf25, and from the records in doc/runs. The table below gives each
+case with its failing case, its severity, the fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 24
+     - OUT's DC against VCM ran from -0.2 mV at the lowest code to -16.4 mV at the top code
+       (ff_hot), and 30 mismatch samples gave a standard deviation of 15.4 mV at the lowest code,
+       because I x R_s grew with the bias while R_s was fixed.
+     - medium
+     - R_s leaves the core and becomes two rdac arrays switched with the code, so I x R_s is
+       0.21 V at every code. Tails of six single units in parallel (a stack ran 19 % high at the
+       lowest code), stage 2's nfet narrowed to w=5 so its V_GS meets the mirror's diode node,
+       and a fixed leg and a series part beside each array to follow stage 2's curve
+       (doc/notes, dda-offset-with-code).
+     - ac: -3.61 to 4.31 mV over every code and corner (row offset, -5 to 5 mV). 8 samples at tt:
+       -28.7 to 26.5 mV at 3 sigma of the largest offset over the codes (row offset_3sigma, -30
+       to 30 mV). step: 1.02 to 1.42 mV from the lowest to the highest code (row code_span, 2 mV
+       or less).
+   * - 25
+     - A one-step code change (k 0 to 1, ff_hot) put 18.8 mV on OUT and settled in 0.87 ms, and
+       a step between the top and lowest code 159 to 208 mV.
+     - high
+     - The offset no longer follows the code (case 24), and VBP is slewed by 2 MOhm into 25 pF.
+       Scratch runs found two mechanisms: stage 2's load current stepping ahead of the first
+       stage, and R_s switching in nanoseconds while the mirror's current follows VBP
+       (doc/notes, code-step-click).
+     - step at the four corners: 1.6 to 17.1 mV (row code_step, 1 mV or less, missed). Three
+       attempts are recorded, and the row stands in signoff/pending with its best figure. The
+       largest excursions are at the 0 to 1 step and back. settle_down 3.0 to 5.9 ms and
+       settle_up 0.22 to 0.43 ms (printed).
+   * - 26
+     - THD at ss_hot and the top code was -41.5 dBc at 30 mVrms, because OUT's DC sat at VDD/4
+       and its negative peak reached VSS, while the datasheet gave OUT as VCM +/- 0.5 V.
+     - high
+     - VCM raised to 7/15 of VDD with low-threshold input pairs (route chosen in section 7), so
+       OUT's DC sits at the centre of its swing window. R-DAC and trim switches at VCM are
+       low-threshold nfets.
+     - range: 50 mVrms at ss_hot to 65 mVrms at ff_hot at -40 dBc or better (row input_range,
+       40 mVrms or more), dynamic range 82.7 to 85.9 dB (row dynamic_range, 80 dB or more). OUT
+       spans 0.078 to 1.439 V at ss_hot at that level. ac: supply rejection at 217 Hz 43.0 to
+       45.1 dB at the lowest code and 53.0 to 66.8 dB at the top code.
+   * - 27
+     - The VCM follower was biased at 2 x I_b, so at the lowest code its output stage had
+       0.2 uA and its output impedance below 4 kHz peaked at 180 kOhm (ff, 85 C, 1.62 V).
+     - high
+     - Class-AB output with a fixed quiescent current from IREF (0.67 to 0.82 uA, the whole
+       follower 1.1 to 1.2 uA at every code), two Miller capacitors, rated load 10 pF and 1 uA
+       either way on VCM in the benches (doc/notes, vcm-class-ab-follower).
+     - vcm_drive at every code and corner, both load directions, the tone's current added:
+       213 to 1763 Ohm (row vcm_zout_all, 3 kOhm or less). stability: follower margin 63.3 deg
+       or more. idd: lowest code 10.8 to 13.7 % of the top code (row idd_low, 20 % or less).
+   * - 28
+     - The DDA's substrate and well rings were local interconnect only, tied at one to four
+       contacts (the outer p-tap ring 648 um around had one), and VDD and VSS arrived on single
+       0.3 um metal2 tracks.
+     - high
+     - Every ring strapped in metal1 over its length and tied on every side, a VSS p-tap ring
+       around the pair wells, VDD on a 3 um metal4 rail and VSS on wide straps
+       (doc/notes, dda-layout-redraw).
+     - make layout-record (doc/runs/dda_layout.txt): every ring of 18 has a metal1 contact at
+       most 0.5 um from the next, 38 to 1800 contacts a ring. signoff/dda.toml: zero DRC errors
+       in the kit's KLayout deck and in Magic's full rules, LVS match, 24,229 um2.
+   * - 29
+     - The pair fingers were common-centroid by halves but clustered within each row, so only a
+       linear gradient cancelled, the metal3 jumpers crossed only VCM's fingers, and the mirror
+       was not in common centroid.
+     - medium
+     - Fingers interdigitated (ABBA) in every row with dummies at the ends, jumpers over both
+       sides of each pair alike, mirror and tails in common centroid.
+     - make layout-record: wiring imbalance 0.30 % (INP/INN), 0.20 % (FB/VCM), 5.92 % (x/y, x
+       carries the mirror's gates) and 8.37 % (s1/s2, s1 spans two wells). make mismatch
+       (doc/runs/mismatch.txt) on the extracted core.
+
+7. Cases of the review of the second-release plan
+-------------------------------------------------
+
+The plan of the second release (EURAMP architecture, section 10) was reviewed before design work.
+Three of its cases bear on the signal path and are kept in the table below. The other two, the
+power-on reset and a search under power-down, belong to the modes that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 30
+     - An input range of 50 mVrms cannot be met at 1.62 V: OUT between 0.1 V and VDD - 0.2 V
+       allows 46.7 mVrms centred, and a class-AB stage 2 with its DC at VDD/4 under 29 mVrms.
+     - high
+     - Limit of 40 mVrms with 80 dB of dynamic range, OUT's DC at the centre of the measured
+       window, class AB dropped as a route, low-threshold switches at VCM.
+     - range: 50 to 65 mVrms, 82.7 to 85.9 dB. The measured window at -40 dBc is wider than the
+       plan took: OUT reaches 0.078 V and VDD - 0.18 V at ss_hot.
+   * - 31
+     - A class-A VCM output biased at a fixed 0.5 uA cannot deliver the rated 1 uA plus R1's
+       1.6 uA peak, and reaches 19 kOhm at best.
+     - high
+     - Class-AB output with a fixed quiescent current.
+     - vcm_drive: 1763 Ohm or less at every code and corner with the load in each direction and
+       the tone's current (row vcm_zout_all).
+   * - 32
+     - Scaling R_s alone gives every code the top code's -16.4 mV, and 33.8 mV at 3 sigma.
+     - medium
+     - Systematic offset cancelled in the sizing, with I x R_s at 0.21 V rather than the plan's
+       0.25 V, which centres the spread between res low (0.20 V at ss_cold) and res high
+       (0.31 V at ff_hot).
+     - ac: -3.61 to 4.31 mV (row offset). The spread between corners, about 8 mV, follows the
+       resistor corner as the plan expected.
+
+Route for the input range
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Of the two routes of EURAMP architecture, section 10.3, the low-threshold pairs with VCM raised
+were chosen. VCM sits at 7/15 of VDD (0.756 V at 1.62 V), the centre of the swing window that the
+first circuit showed. Route R3 would have carried VCM's divider noise into OUT against VCM once
+(about 1.2 uVrms at the top code by the plan's calculation, against 3.69 uVrms measured in all)
+and a supply ripple into the input at 1/40, with some 128 more resistor units, and it was not
+simulated. The chosen route was run at the four corners in the signoff run of commit fa369c9:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Input range at -40 dBc, top code (range)
+     - 60 mVrms
+     - 55 mVrms
+     - 50 mVrms
+     - 65 mVrms
+   * - Dynamic range (range)
+     - 85.4 dB
+     - 85.9 dB
+     - 82.7 dB
+     - 84.9 dB
+   * - OUT at that level, lowest and highest (range)
+     - 0.038, 1.660 V
+     - 0.029, 1.510 V
+     - 0.078, 1.439 V
+     - 0.050, 1.809 V
+   * - Supply rejection at 217 Hz and 1 kHz, top code (ac)
+     - 59.0, 53.6 dB
+     - 53.0, 50.7 dB
+     - 62.3, 54.3 dB
+     - 66.8, 54.2 dB
+   * - Supply rejection at 217 Hz and 1 kHz, lowest code (ac)
+     - 44.2, 39.9 dB
+     - 45.1, 41.0 dB
+     - 43.0, 38.6 dB
+     - 43.0, 38.6 dB
+   * - Tails' and pairs' V_SD, top code (ac)
+     - 0.474, 0.584 V
+     - 0.208, 0.634 V
+     - 0.403, 0.459 V
+     - 0.756, 0.475 V
+
+The low-threshold pairs keep 0.46 V or more of V_SD at 85 C, where the first try with VCM at VDD/4
+had left them 0.05 V, and the tails keep 0.21 V at -20 C against the 0.14 V aimed for.
+
+8. Open points
 --------------
 
 The logic returns TRIM to 10000 while a reset pulse is asserted and until the new search ends,
-so C1 does not keep its code through a recalibration as finding 7 assumes. Holding it needs a
-power-on reset that the macro's port list does not have, and this point is in the pending list.
-The stretch row noise_stretch is missed (4.18 uVrms at ff_hot) and stands in the pending list as
-well.
+so C1 does not keep its code through a recalibration (finding 7). Holding it needs the power-on
+reset and the recalibration input of EURAMP architecture, section 10.7, and this point is in the
+pending list. The row code_step is missed (17.1 mV at ff_hot against 1 mV) after three recorded
+attempts and stands in the pending list with its best figure.

@@ -7,10 +7,13 @@ R2 and the amplifier bias together, so the integrated input noise stays at 6 uVr
 the supply current falls with the bandwidth. At reset release a 5-bit successive-approximation
 search trims C1 against a replica RC, so the -3 dB corner lands within 6 % of its target.
 
-In this release the DDA core is drawn (layout/dda.tcl) and every transistor row simulates its
-extraction, capacitance only. The other blocks are transistor schematics with estimated wire
-loads, and the trim logic is SystemVerilog with its own Icarus benches and a routed OpenROAD
-flow. A Verilog-A model (model/euramp.va) covers the amplifier at any code and meets the
+In this release VCM sits at 7/15 of VDD, so OUT's DC is at the centre of its swing, and the
+low-threshold input pairs take 50 mVrms or more at -40 dBc. The mirror's degeneration is switched
+with the code, so the output offset no longer follows it, and the VCM follower is class AB with a
+fixed quiescent current. The DDA core is drawn (layout/dda.tcl) and every transistor row
+simulates its extraction, capacitance only. The other blocks are transistor schematics with
+estimated wire loads, and the trim logic is SystemVerilog with its own Icarus benches and a
+routed OpenROAD flow. A Verilog-A model (model/euramp.va) covers the amplifier at any code and meets the
 transistors' noise within 10 %. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
@@ -19,13 +22,15 @@ The signal path, the bias and the calibration chain are wired as shown below. Se
 number of ones in B, and its target corner is 250 Hz x (k + 1).
 
 ```
- IREF -->[ idac ]--VBP--> dda tails, stage 2, VCM follower   (all scale with k + 1)
- B[14:0] -->[ codebuf ]--b, bb--> idac, R1 rdac, R2 rdac
+ IREF -->[ idac ]--VBP (slewed)--> dda tails and stage 2   (scale with k + 1)
+ IREF ------------------------------> VCM follower          (fixed)
+ B[14:0] -->[ codebuf ]--b, bb--> idac, R1 rdac, R2 rdac, R_s rdacs
 
             +------------------- R2 rdac (9 units a leg) ----+
             +------------------- c1trim ---------------------+
  INP ---->[      dda       ]---------------------------------+---> OUT
- INN ---->[ pair 1  pair 2 ]<-- FB ---- R1 rdac (1 unit) --- VCM <--[ vcm: divider + follower ]
+ INN ---->[ pair 1  pair 2 ]<-- FB ---- R1 rdac (1 unit) --- VCM <--[ vcm: 7/15 VDD + follower ]
+          [ mirror SX, SY  ]--> R_s rdacs (1 unit a leg) to VSS
 
  CLK, RST_N -->[ trim_sar ]--s[4:0], chg, dis, en--> replica RC --VC, VTH--> strongarm --cmp--+
                     |    ^-------------------------------------------------------------------+
@@ -37,12 +42,12 @@ lists them.
 
 | Block | File | Contents |
 |---|---|---|
-| dda | cells/dda.spice, layout/dda.tcl | Two pfet pairs (w=100 l=4, four a side) with separate tails of 16 idac units each in series pairs, degenerated nfet mirror, nfet stage 2, Miller Cc with nulling resistor. Drawn with both pairs and both tails in common centroid |
-| rdac | cells/rdac.spice | 16 res_high_po legs, 15 switched by transmission gates at the VCM end |
-| c1trim | cells/c1trim.spice | 216 fixed MIM unit cells and weights of 9 to 144 cells, off weights shorted to OUT |
-| idac | cells/idac.spice | IREF diode and 16 unit mirror legs into the VBP diode |
+| dda | cells/dda.spice, layout/dda.tcl | Two low-threshold pfet pairs (w=50 l=8, four a side) with separate tails of six idac units each, nfet mirror whose sources (SX, SY) leave the core for their degeneration, nfet stage 2, Miller Cc with nulling resistor. Drawn with pairs, tails and mirror in common centroid, every ring strapped in metal1 |
+| rdac | cells/rdac.spice | 16 res_high_po legs, 15 switched by low-threshold nfets (with a small pfet) at the B end. It serves R1, R2 and the mirror's R_s |
+| c1trim | cells/c1trim.spice | 216 fixed MIM unit cells and weights of 9 to 144 cells, off weights shorted to OUT, low-threshold switches to FB |
+| idac | cells/idac.spice | IREF diode and 16 unit mirror legs into the bias diode, then 2 MOhm into 25 pF to VBP |
 | codebuf | cells/codebuf.spice | 15 inverter pairs giving b and bb |
-| vcm | cells/vcm.spice, cells/vcmbuf.spice | Divider to VDD/4, two-stage follower biased from VBP with a low-threshold nfet mirror, 50 pF |
+| vcm | cells/vcm.spice, cells/vcmbuf.spice | Divider to 7/15 of VDD, follower with a class-AB output and a fixed quiescent current from IREF, 50 pF |
 | replica | cells/replica.spice | One R2 leg charging C1's array at 1/9 scale, VC port matched to VTH's decoupling, threshold divider at 121/181 of VDD |
 | strongarm | cells/strongarm.spice | Clocked comparator with a weak tail, a 16 um2 input pair and an SR latch |
 | trim_sar | rtl/trim_sar.sv | 5-bit search, 10 clock cycles a bit, TRIM loaded when the search ends |
@@ -50,44 +55,53 @@ lists them.
 
 ## 2. Results
 
-Every figure in the table below comes from `signoff run signoff/euramp.toml` inside `.ci/run` on a
-clean clone of this release (2026-12-23). The DDA is its extracted layout (capacitance only) and
-every other block is its schematic with estimated wire loads and junction areas (signoff's status
-words "on the schematic" cover such a mixed netlist). Each row gives the worst value over the four
-corners (tt, ss_cold, ss_hot, ff_hot), or over eight mismatch samples at tt, and where it was
-found. The last line of that run is SIGNOFF PASS.
+Every figure in the table below comes from `signoff run signoff/euramp.toml` on commit fa369c9,
+which holds the circuits and benches of this release (work tree, 8 cores, 17 min 47 s). The DDA
+is its extracted layout (capacitance only) and every other block is its schematic with estimated
+wire loads and junction areas (signoff's status words "on the schematic" cover such a mixed
+netlist). Each row gives the worst value over the four corners (tt, ss_cold, ss_hot, ff_hot), or
+over eight mismatch samples at tt, and where it was found. Every row is met but code_step, which
+stands in `signoff/pending` after three recorded attempts.
 
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
-| noise | 6 uVrms or less | 4.18 uVrms | ff_hot | noise |
-| noise_stretch (stretch) | 4 uVrms or less | 4.18 uVrms, missed | ff_hot | noise |
-| thd | -50 dBc or less | -67.4 dBc | ff_hot | thd |
-| thd_mismatch | -50 dBc or less | -60.9 dBc | tt, sample 2 | thd |
-| gain | 19.5 to 20.5 dB | 19.92 dB | ff_hot | ac |
-| gain_mismatch | 19.5 to 20.5 dB | 19.79 dB | tt, sample 8 | ac |
-| gain_low_3sigma, gain_high_3sigma (project rows) | 19.5 to 20.5 dB | 19.65 to 20.16 dB | tt, 8 samples | ac |
-| phase_margin | 55 deg or more | 66.6 deg | ss_cold | stability |
-| vcm_phase_margin | 55 deg or more | 68.3 deg | ss_cold | stability |
-| vcm_zout (project row) | 3000 Ohm or less | 1268 Ohm | ss_hot | stability |
-| idd_top | 40 uA or less | 32.1 uA | tt | idd |
-| idd_low | 20 % or less | 9.4 % | ff_hot | idd |
-| corner | -6 to 6 % | -1.55 % | ss_hot | calibration |
-| corner_mismatch | -6 to 6 % | 1.00 % | tt, sample 5 | calibration |
-| corner_3sigma_250hz, _1000hz, _4000hz (project rows) | -6 to 6 % | -0.15 to 1.13 % | tt, 8 samples | calibration |
-| corner_untrimmed (printed) | none | -31.6 to 30.9 % | ff_hot, ss_cold | calibration |
+| noise | 6 uVrms or less | 3.69 uVrms | ff_hot | noise |
+| noise_stretch (stretch) | 4 uVrms or less | 3.69 uVrms, met | ff_hot | noise |
+| thd | -50 dBc or less | -80.4 dBc | ss_cold | thd |
+| thd_mismatch | -50 dBc or less | -72.1 dBc | tt, sample 1 | thd |
+| gain | 19.5 to 20.5 dB | 19.92 dB | ss_cold | ac |
+| gain_mismatch | 19.5 to 20.5 dB | 19.84 dB | tt, sample 7 | ac |
+| gain_low_3sigma, gain_high_3sigma (project rows) | 19.5 to 20.5 dB | 19.70 to 20.21 dB | tt, 8 samples | ac |
+| phase_margin | 55 deg or more | 62.6 deg | ss_cold | stability |
+| vcm_phase_margin | 55 deg or more | 63.3 deg | ss_cold | stability |
+| vcm_zout (project row) | 3000 Ohm or less | 1755 Ohm | ss_hot | stability |
+| vcm_zout_all (project row) | 3000 Ohm or less | 1763 Ohm | ss_hot | vcm_drive |
+| idd_top | 40 uA or less | 29.4 uA | tt | idd |
+| idd_low | 20 % or less | 13.7 % | ff_hot | idd |
+| corner | -6 to 6 % | -1.71 % | ss_hot | calibration |
+| corner_mismatch | -6 to 6 % | 0.56 % | tt, sample 6 | calibration |
+| corner_3sigma_250hz, _1000hz, _4000hz (project rows) | -6 to 6 % | -0.25 to 0.62 % | tt, 8 samples | calibration |
+| corner_untrimmed (printed) | none | -31.8 to 30.5 % | ff_hot, ss_cold | calibration |
 | cal_time | 1.5 ms or less | 0.535 ms | every corner | calibration |
 | comparator_offset (project row) | -6.6 to 6.6 mV | -3.52 to 4.14 mV | tt, 8 samples | strongarm |
-| main_tt | 19.5 to 20.5 dB | 19.97 dB | tt | top |
-| main | 19.5 to 20.5 dB | 19.95 dB | ff_hot | top |
-| corner_path (project row) | -3.27 to -2.76 dB | -3.10 dB | ss_hot | top |
+| main_tt | 19.5 to 20.5 dB | 19.96 dB | tt | top |
+| main | 19.5 to 20.5 dB | 19.95 dB | ss_cold | top |
+| corner_path (project row) | -3.27 to -2.76 dB | -3.11 dB | ss_hot | top |
 | noclock_trim, noclock_done (project rows) | 10000 and low | 10000 and low | every corner | noclock |
-| model_noise | -10 to 10 % | 5.20 % | ff_hot | model |
+| model_noise | -10 to 10 % | 2.51 % | ff_hot | model |
 | logic_bench | 0 | 0 failures | one run, RTL | sar |
 | logic_reset | 0 | 0 unknown outputs | one run, RTL | sar |
 | flow_violations | 0 | 0 | routed trim_sar | flow |
 | flow_setup | 0 ns or more | 9.981 ns | fast Liberty | flow |
 | flow_hold | 0 ns or more | 0.113 ns | fast Liberty | flow |
-| settle_down, settle_up (printed) | none | 1.89 ms and 0.088 ms | ff_hot, ss_hot | settle |
+| offset (project row) | -5 to 5 mV | 4.31 mV | ss_cold | ac |
+| offset_3sigma (project row) | -30 to 30 mV | -28.7 to 26.5 mV | tt, 8 samples | ac |
+| code_span (project row) | 2 mV or less | 1.42 mV | ff_hot | step |
+| code_step (project row) | 1 mV or less | 17.1 mV, missed | ff_hot | step |
+| input_range (project row) | 40 mVrms or more | 50 mVrms | ss_hot | range |
+| dynamic_range (project row) | 80 dB or more | 82.7 dB | ss_hot | range |
+| nef_top, nef_low (printed) | none | 10.0 to 10.8 and 8.5 to 9.5 | four corners | noise |
+| settle_down, settle_up (printed) | none | 5.91 ms and 0.43 ms | ff_hot | settle |
 
 A project row with a statistic holds mean plus and minus three standard deviations of the eight
 samples, and the table gives that span. The model row compares the Verilog-A model, with its
@@ -96,11 +110,15 @@ every code. The datasheet gives minimum, typical and maximum of every row over t
 30-sample mismatch spread of `make mismatch`, and the figures that no row limits.
 
 The drawn core has a configuration of its own, `signoff/dda.toml` (kind analog, corners tt,
-ss_cold and ff_hot). The same CI run ended it SIGNOFF PASS: zero DRC errors in the kit's KLayout
-deck and in Magic's full rules, an LVS match, an area of 22,323 um2, and an input-referred noise
-density of the DDA alone at 1 kHz with the top code's bias of 47.96 to 57.68 nV/rtHz (ff_hot)
-against 65 nV/rtHz, the amplifier's share of the noise budget. The picture below is generated by
-`make layout-picture`.
+ss_cold and ff_hot). `signoff run signoff/dda.toml` on the drawn core of commit bf8cf25 ended
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, an
+area of 24,229 um2 (392 x 62 um, above the 0.022 mm2 of EURAMP architecture, section 10.8), and an
+input-referred noise density of the DDA alone at 1 kHz with the top code's bias of 39.08 to 50.80
+nV/rtHz (ff_hot) against 65 nV/rtHz, the amplifier's share of the noise budget. Neither deck
+checks antenna or density rules on this core (`signoff help drawn` lists antennas as not
+checked). Every ring is strapped in metal1 with a contact at most 0.5 um from the next
+(doc/runs/dda_layout.txt, `make layout-record`). The picture below is generated by `make
+layout-picture`.
 
 ![DDA core layout](doc/figures/dda_layout.png)
 
@@ -148,20 +166,21 @@ free of clock edges and the run stays short. The idd bench keeps the clock runni
 
 ## 3. Ports
 
-The macro's ports are listed below.
+The macro's ports are listed below. The signal levels are those of the range bench at ss_hot,
+the narrowest corner, in the run of section 2.
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| INP, INN | input | Microphone through 2.2 kOhm into INP, return to VCM at INN |
-| OUT | output | Amplified signal against VCM, 5 pF load |
-| VCM | output | Buffered reference at VDD/4 |
-| IREF | input | 100 nA into the pin |
-| B0 to B14 | input | Bandwidth code, setting = popcount(B) |
-| CLK | input | 100 kHz calibration clock |
-| RST_N | input | Active-low reset, calibration starts at its release |
-| CAL_DONE | output | High once the trim is loaded |
-| TRIM0 to TRIM4 | output | C1 trim code |
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | Analog and logic supply |
+| INP, INN | input | VCM +/- 70 mV peak (50 mVrms at -40 dBc) | Microphone through 2.2 kOhm into INP, return to VCM at INN |
+| OUT | output | 0.08 V to VDD - 0.18 V at -40 dBc | Amplified signal against VCM, 5 pF load |
+| VCM | output | 7/15 of VDD, 10 pF and up to 1 uA either way | Buffered reference, the return of the microphone and of the next stage |
+| IREF | input | 100 nA into the pin | Bias reference |
+| B0 to B14 | input | CMOS | Bandwidth code, setting = popcount(B) |
+| CLK | input | 100 kHz CMOS | Calibration clock |
+| RST_N | input | CMOS | Active-low reset, calibration starts at its release |
+| CAL_DONE | output | CMOS | High once the trim is loaded |
+| TRIM0 to TRIM4 | output | CMOS | C1 trim code |
 
 ## 4. Use
 
@@ -207,21 +226,14 @@ and the record is complete, so an interrupted run leaves the committed record al
 
 Every figure that is not met stands in `signoff/pending`, a row each. The list below names them.
 
-- The stretch row noise_stretch is missed (4.18 uVrms at ff_hot against 4 uVrms, extracted DDA).
-  It gates nothing.
+- code_step is missed: OUT's largest excursion after a one-step code change is 17.1 mV at ff_hot
+  against 1 mV, largest at the 0 to 1 step and back (step bench, extracted DDA). R_s switches in
+  nanoseconds while the mirror's current follows the slewed VBP. Three attempts are recorded in
+  doc/notes (code-step-click) and the design review.
 - A reset pulse returns TRIM to 10000 until the new search ends. Holding C1's code through a
-  recalibration needs a power-on reset, which the port list does not have.
-- The project rows of the second signal path (EURAMP architecture, sections 10.2, 10.3 and 10.5)
-  are not met by this circuit. Their worst figures, extracted DDA, are code_span 14.07 mV (ff_hot,
-  step bench), code_step 25.59 mV (ss_hot, step bench), input_range 25 mVrms (ss_hot and ss_cold,
-  range bench), dynamic_range 75.8 dB (ss_hot, range bench), offset -16.39 mV (ff_hot, ac bench run
-  at tt, ss_hot and ff_hot) and offset_3sigma -43.37 mV (8 samples at tt, ac bench). The step and
-  range benches ran at all four corners. Each figure was
-  made by `signoff sim signoff/euramp.toml BENCH --corner CORNER --samples 0` (8 samples for
-  offset_3sigma). The rows nef_top and nef_low are printed only.
+  recalibration needs the power-on reset and the recalibration input of EURAMP architecture,
+  section 10.7, which are not built yet.
 
-The systematic output offset grows with the bias to -16.4 mV at the top code (ff_hot). It follows
-the mirror's I x R_s, which no fixed stage-2 size cancels at every code. The row offset judges it.
 The datasheet's last section lists what else the sign-off does not cover.
 
 ## 6. Repository
