@@ -671,19 +671,17 @@ further, was not simulated.
 
 The corner error of the calibration bench, within 6 % over process, supply and temperature,
 holds at the temperature of the calibration. The trim then holds while res_high_po (about
-0.05 %/K) and the loop-gain term move with temperature. ``make drift`` (doc/runs/drift.txt) trimmed
-at -20 C and measured at 85 C, and the reverse, at tt, at the slow end (1.62 V, res and cap low)
-and at the fast end (1.98 V, res and cap high). The record comes from the first release's circuit
-(commit f283225, extracted DDA), whose calibration chain and resistors are those of this release
-but whose signal path differed, and it has not been run again on this release. The corner moved
-by 5.09 to 5.85 points over the 105 K, and the worst error was -6.13 % (slow end, trimmed at
--20 C, 4 kHz code, measured at 85 C). A new search at the measuring temperature brought every case
-back within -1.02 to 1.81 %.
+0.05 %/K) and the loop-gain term move with temperature. ``make drift`` (doc/runs/drift.txt, commit
+283c168, extracted DDA) trimmed at -20 C and measured at 85 C, and the reverse, at tt, at the slow
+end (1.62 V, res and cap low) and at the fast end (1.98 V, res and cap high). The corner moved by
+5.32 to 5.92 points over the 105 K, and the worst error was -6.24 % (slow end, trimmed at -20 C,
+4 kHz code, measured at 85 C). A new search at the measuring temperature brought every case back
+within -1.41 to 1.49 %.
 
-The recalibration window follows from the record. The worst drift is 5.85 points over 105 K, or
-0.056 points per kelvin, and the worst error right after a search is 1.81 %, which leaves
-6 - 1.81 = 4.19 points, so the window is 4.19 / 0.056 = 75 K. A part that sees more than about
-75 K after its calibration should be recalibrated by a reset pulse.
+The recalibration window follows from the record. The worst drift is 5.92 points over 105 K, or
+0.056 points per kelvin, and the worst error right after a search is 1.49 %, which leaves
+6 - 1.49 = 4.51 points, so the window is 4.51 / 0.056 = 80 K. A part that sees more than 80 K
+after its calibration should be recalibrated by a reset pulse.
 
 6.5 No clock
 ~~~~~~~~~~~~
@@ -1021,7 +1019,6 @@ The items below are not covered by the sign-off of this release.
   the span over the codes exceed the limits of the rows offset and code_span, which judge the
   corners without mismatch (section 6.7).
 - The supply rejection is printed, not judged.
-- The drift record comes from the first release's circuit (section 6.4).
 - The crossing record names a commit with uncommitted changes in the work tree (section 4).
 - The clock's frequency tolerance and a search on a moving supply (sections 5 and 6.3) are not
   part of any row. The searches on a moving supply ran without mismatch and only on the ramps of

@@ -98,7 +98,9 @@ covers it.
        at tt and both process ends. The corner moves by 5.1 to 5.9 points over 105 K, less than
        the 8.4 % estimated, and the worst error is -6.13 % (ss, trimmed cold, 4 kHz code). A
        new search at the measuring temperature gives -1.02 to 1.81 %. The datasheet states the
-       drift and recalibration by reset.
+       drift and recalibration by reset. On the second signal path (commit 283c168) the corner
+       moves by 5.32 to 5.92 points, the worst error is -6.24 % and a new search gives -1.41 to
+       1.49 %, so the datasheet's recalibration window is 80 K.
    * - 8
      - Tail headroom at ss_cold with VCM at VDD/3 was 0.11 to 0.14 V.
      - low

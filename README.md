@@ -122,36 +122,42 @@ layout-picture`.
 
 ![DDA core layout](doc/figures/dda_layout.png)
 
-The whole CI run (`.ci/run` on a clean clone of commit 79def11, 8 cores) took 13 min 6 s, of which
-`make test` took 783 s. Its spec/values.csv equals, value for value, that of the sign-off run from
-which the datasheet's plots were drawn. `signoff run --release`, run once afterwards on the same
-clone, ended SIGNOFF PASS for both configurations (signoff/dda.toml and signoff/euramp.toml).
+The whole CI run (`.ci/run` on a clean clone of the release commit, 8 cores) is reported in
+section 5, with its verdicts.
 
 Four targets outside CI judge mismatch, the corner crossings, the trim's drift and a search on a
-moving supply, and write generated records in doc/runs/ (2026-12-23, commit f283225, which holds
-the same circuits and benches as this release). Their figures are in the datasheet.
+moving supply, and write generated records in doc/runs/. Their figures are in the datasheet.
 
-- `make mismatch` runs 30 fixed-seed samples at tt of every bench with a row, extracted DDA.
-  Every row holds at mean plus and minus 3 sigma: gain 19.66 to 20.22 dB, noise 4.06 uVrms or
-  less, phase margin 66.8 deg or more, corner error -0.20 to 1.16 %, StrongARM offset -3.70 to
-  4.17 mV, whole-circuit gain 19.73 to 20.22 dB, model against transistors -4.85 to 5.19 %. THD
-  spreads far from normally (mean -73.5 dBc, sigma 7.4 dB), and its worst sample is -60.4 dBc.
-- `make crossings` runs the block benches and the ac, stability, thd, calibration and strongarm
-  benches at ff, 85 C, 1.62 V, res and cap high; at ff, -20 C, 1.62 V, res and cap low; and at ss,
-  -20 C, 1.62 V, res and cap high, extracted DDA. Every row held at all three: phase margin
-  66.8 deg or more, VCM output impedance 1321 Ohm or less, tails' V_SD 0.178 V or more, corner
-  error -1.09 to 1.60 %, THD -68.6 dBc or less.
-- `make drift` trims at -20 C and measures the corners at 85 C, and the reverse, at tt and at
-  both process ends, extracted DDA. The corner moves by 5.1 to 5.9 points over the 105 K, and the
-  worst error is -6.13 % (ss, 1.62 V, trimmed at -20 C, 4 kHz code, measured at 85 C). A new
-  search at the measuring temperature gives -1.02 to 1.81 %.
-- `make ramp` runs the search with VDD still rising through it (10 % low at reset release and
-  linear to CAL_DONE, or 5 % low and settling with 0.2 ms) at tt, ss_cold and ff_hot, on the
-  calibration chain's schematics. No code changed, but the linear ramp moved the result by up to
-  -0.44 LSB and left one decision on a tie.
+- `make mismatch` (doc/runs/mismatch.txt, commit b98ffa7, extracted DDA) runs 30 fixed-seed
+  samples at tt of every bench with a row. The mismatch rows hold at mean plus and minus 3 sigma:
+  gain 19.68 to 20.19 dB, noise 3.26 uVrms or less, phase margin 62.4 deg or more, corner error
+  -0.28 to 0.75 %, StrongARM offset -3.70 to 4.17 mV, whole-circuit gain 19.76 to 20.18 dB, model
+  against transistors -4.24 to 5.36 %, input range 57.1 mVrms or more, VCM output impedance 1462
+  Ohm or less, and the largest offset over the codes -23.3 to 22.5 mV (row offset_3sigma, 30 mV).
+  Two rows judged on nominal circuits are exceeded in the samples, and the record marks them:
+  each code's offset spreads to -19.8 and 19.8 mV against the offset row's 5 mV (the mismatch row
+  is offset_3sigma), and code_span reaches 8.2 mV in its worst sample against 2 mV, because each
+  code adds R_s legs with their own mismatch. code_step is missed there as at every corner. THD
+  spreads far from normally, and its worst sample is -69.8 dBc.
+- `make crossings` (doc/runs/crossings.txt, commit a8f7c2a with the README and design review
+  edits of b98ffa7 uncommitted, extracted DDA) runs the block benches, the DDA alone and the ac,
+  stability, thd, calibration, strongarm, step, range and vcm_drive benches at ff, 85 C, 1.62 V,
+  res and cap high; at ff, -20 C, 1.62 V, res and cap low; and at ss, -20 C, 1.62 V, res and cap
+  high. Every row held at all three but code_step (14.1 to 18.6 mV): phase margin 62.8 deg or
+  more, VCM output impedance 1794 Ohm or less, offset -3.77 to 3.48 mV, code_span 1.77 mV or less,
+  input range 50 mVrms or more, corner error -1.45 to 1.32 %.
+- `make drift` (doc/runs/drift.txt, commit 283c168, extracted DDA) trims at -20 C and measures
+  the corners at 85 C, and the reverse, at tt and at both process ends. The corner moves by 5.32
+  to 5.92 points over the 105 K, and the worst error is -6.24 % (ss, 1.62 V, trimmed at -20 C,
+  4 kHz code, measured at 85 C). A new search at the measuring temperature gives -1.41 to 1.49 %,
+  so a part should be recalibrated after 80 K.
+- `make ramp` runs the search with VDD still rising through it (doc/runs/ramp.txt, commit
+  f283225). It simulates the calibration chain alone (replica, comparator, logic), which this
+  release does not change.
 
-Five faults are planted, each as a patch on a copy of the project, and all five were caught in
-the same CI run. The table below lists them.
+Five faults are planted, each as a patch on a copy of the project. The four of
+signoff/euramp.toml were caught in the run of commit fa369c9, and the layout fault by
+`signoff run signoff/dda.toml` on commit bf8cf25. The table below lists them.
 
 | Patch | Slip | Check that catches it |
 |---|---|---|
