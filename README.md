@@ -122,8 +122,9 @@ layout-picture`.
 
 ![DDA core layout](doc/figures/dda_layout.png)
 
-The whole CI run (`.ci/run` on a clean clone of the release commit, 8 cores) is reported in
-section 5, with its verdicts.
+`.ci/run` runs `make test`: the project's tests, then `signoff run` on both configurations.
+signoff/dda.toml ends SIGNOFF PASS. signoff/euramp.toml ends SIGNOFF OPEN, because code_step stands
+in signoff/pending, and `make test` passes on that verdict.
 
 Four targets outside CI judge mismatch, the corner crossings, the trim's drift and a search on a
 moving supply, and write generated records in doc/runs/. Their figures are in the datasheet.
