@@ -916,6 +916,9 @@ code. The table below gives the parameters it found in the sign-off run of secti
      - 0.657, 0.660 uV/rtHz
      - 0.653, 0.648 uV/rtHz
 
+The model's built-in parameter values are not those of any corner, so an instance takes the
+values of this table for its corner.
+
 Against the transistors the model's integrated noise lies within -0.08 to 2.51 % at every code
 and corner (row model_noise), its corner within -0.29 to -0.05 % and its passband gain within
 0.007 dB. The largest errors sit at codes 2 to 4 at every corner, where the model is the noisier

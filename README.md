@@ -13,8 +13,10 @@ with the code, so the output offset no longer follows it, and the VCM follower i
 fixed quiescent current. The DDA core is drawn (layout/dda.tcl) and every transistor row
 simulates its extraction, capacitance only. The other blocks are transistor schematics with
 estimated wire loads, and the trim logic is SystemVerilog with its own Icarus benches and a
-routed OpenROAD flow. A Verilog-A model (model/euramp.va) covers the amplifier at any code and meets the
-transistors' noise within 10 %. The datasheet is doc/datasheet.rst.
+routed OpenROAD flow. A Verilog-A model (model/euramp.va) covers the amplifier at any code and,
+with the parameters that the model bench fits at each corner (datasheet, section 7), meets the
+transistors' noise within 10 %. Its built-in parameter values are not fitted to any corner. The
+datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
